@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# Makefile  URBAL build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+KIT       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY   := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
+PYTHON    ?= python3
+SEQ       := build/seq
+
+.PHONY: all seq stimulus test test-python test-seq signoff pattern clean
+
+all: seq stimulus
+
+# ----------------------------------------------------------------------------
+# Sequencer: synthesis, SPICE netlist, d_cosim form
+# ----------------------------------------------------------------------------
+
+seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_gates.sp $(SEQ)/urbal_seq.vvp
+
+$(SEQ)/urbal_seq.json $(SEQ)/urbal_seq.v: rtl/urbal_seq.sv scripts/synth_seq.tcl
+	mkdir -p $(SEQ)
+	SEQ_OUT=$(SEQ) TMPDIR=/tmp yosys -c scripts/synth_seq.tcl > $(SEQ)/yosys.log 2>&1 \
+	  || (tail -20 $(SEQ)/yosys.log; exit 1)
+
+$(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) \
+	  --spice $(SEQ)/urbal_seq.sp --cosim $(SEQ)/urbal_seq_cosim.sp --vvp $(SEQ)/urbal_seq.vvp \
+	  --pins $(SEQ)/urbal_seq_pins.v
+
+# The transistor netlist under a second name, so that the energy bench can
+# hold it beside the d_cosim form.
+$(SEQ)/urbal_seq_gates.sp: $(SEQ)/urbal_seq.sp
+	sed 's/^\.subckt urbal_seq /.subckt urbal_seq_gates /' $< > $@
+
+# Functional cell models come from the Liberty file, because Icarus can't
+# read the specify blocks of the kit's own Verilog.
+$(SEQ)/sg13g2_cells.v: $(LIBERTY)
+	mkdir -p $(SEQ)
+	yosys -q -p "read_liberty -ignore_miss_func $(LIBERTY); write_verilog -noattr $@"
+
+$(SEQ)/timescale.v:
+	mkdir -p $(SEQ)
+	echo '`timescale 1ns / 10ps' > $@
+
+$(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_seq.v $(SEQ)/sg13g2_cells.v
+	iverilog -g2012 -s urbal_seq_pins -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Bench stimulus, committed, remade from scripts/stimulus.py
+# ----------------------------------------------------------------------------
+# Benches run at 50 kHz. The read energy bench runs at 500 kHz, and the
+# tt-only benches all_words and retention at 250 kHz.
+
+PERIOD_pattern   := 20e-6
+PERIOD_wake      := 20e-6
+PERIOD_access    := 20e-6
+PERIOD_hold      := 20e-6
+PERIOD_race      := 20e-6
+PERIOD_energy    := 2e-6
+PERIOD_all_words := 4e-6
+PERIOD_retention := 20e-6
+STIMULI := $(patsubst PERIOD_%,bench/stimulus/%.sp,$(filter PERIOD_%,$(.VARIABLES)))
+
+stimulus: $(STIMULI)
+
+bench/stimulus/%.sp: scripts/stimulus.py
+	$(PYTHON) scripts/stimulus.py $* --period $(PERIOD_$*) --out $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: test-python test-seq
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-seq: seq
+	mkdir -p build/test
+	iverilog -g2012 -o build/test/tb_seq_rtl.vvp tests/seq/tb_urbal_seq.sv rtl/urbal_seq.sv
+	vvp -n build/test/tb_seq_rtl.vvp | tee build/test/tb_seq_rtl.log
+	iverilog -g2012 -o build/test/tb_seq_gates.vvp tests/seq/tb_urbal_seq.sv $(SEQ)/urbal_seq.v $(SEQ)/sg13g2_cells.v
+	vvp -n build/test/tb_seq_gates.vvp | tee build/test/tb_seq_gates.log
+	grep -q "^[0-9]* passed, 0 failed" build/test/tb_seq_rtl.log
+	grep -q "^[0-9]* passed, 0 failed" build/test/tb_seq_gates.log
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: seq
+	signoff run signoff/urbal.toml
+
+pattern: seq
+	signoff sim signoff/urbal.toml pattern --corner tt
+
+clean:
+	rm -rf build

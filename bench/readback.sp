@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* readback.sp  DOUT check against the stimulus read schedule
+* ----------------------------------------------------------------------------
+* Included after a bench's own .control section has run the transient. The
+* schedule (nreads, read_time<k>, read_word<k>) comes from the stimulus file.
+
+.control
+
+* A failed measure keeps its old value, so the level is reset to -1 first.
+let half = v(vddp)[0] / 2
+let errors = 0
+let k = 0
+while k < nreads
+  let t = read_time$&k
+  let rest = read_word$&k
+  let b = 0
+  while b < 16
+    let expect = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let level = -1
+    meas tran level find v(dout$&b) at=$&t
+    let got = 0
+    if level > half
+      let got = 1
+    end
+    if level < 0
+      let errors = errors + 1
+    else
+      if got <> expect
+        let errors = errors + 1
+      end
+    end
+    let b = b + 1
+  end
+  let k = k + 1
+end
+
+let bits = 16 * nreads
+echo "bits = $&bits"
+echo "errors = $&errors"
+.endc

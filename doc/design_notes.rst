@@ -1,0 +1,173 @@
+==========================
+URBAL design notes
+==========================
+
+Each note below records a failure met while designing URBAL, with its cause
+and the fix that was taken. Figures are from the schematic unless a note says
+otherwise, and each names the bench that gave it.
+
+1. Cell and array
+=================
+
+1.1 Read current at slow with one read device
+---------------------------------------------
+With a single read NMOS (0.30/0.13 um) the smallest read current of 30
+mismatch samples at slow was 26.8 nA, below the 40 nA cell budget (bitcell
+bench). The read buffer now has a second read NMOS in parallel, which is the
+fourth buffer device of the cell. The smallest of 30 samples is 103 nA.
+
+1.2 Array leakage at fast
+-------------------------
+With 0.30 um core devices the array alone drew 233 nA at fast. Narrow NMOS
+devices leak more than their width predicts on this kit, and 0.22 um gives the
+least off current per device (lsweep bench at fast: 309 pA at 0.22 um against
+392 pA at 0.15 um and 363 pA at 0.30 um). The core now uses 0.22 um devices,
+which gives 198 nA. The 150 nA stretch row for the whole macro is still missed
+at fast, because each cell has about three thin-oxide devices off and longer
+NMOS devices leak more, not less.
+
+1.3 Butterfly script accepted crossing lines
+--------------------------------------------
+The first largest-square script reported a 250 mV margin for two straight
+lines of gain -0.5, which cross once and form no butterfly. It now checks that
+each lobe closes before the end of the sweep and fails otherwise.
+
+1.4 Write time taken from the wrong edge
+----------------------------------------
+The first write-time measure came out negative at fast and fs, because Q
+flipped before WWL reached VDDP/2. The bench now triggers at 10 % of VDDP and
+takes the later of the Q and QB crossings.
+
+2. Sense path
+=============
+
+2.1 Sense trip window at fs
+---------------------------
+The sense inverter's trip follows the ratio of NMOS and PMOS strength, so it
+moves with the skewed corners. Over a wide sweep of widths and lengths the best
+plain inverter (L 0.5 um, P/N width ratio 16) trips between 0.469 and 0.523 of
+VDDA at tt, slow, fast and sf, but at 0.404 of VDDA at fs (sense bench).
+Three other forms were tried. A Schmitt trigger put the trip near 0.35 of VDDA
+at slow. A series PMOS in the pull-down held the trip but had a stage gain
+below 1. A current-starved inverter held the trip within 0.005 of VDDA at all
+five corners, but took 600 ns at tt and did not switch within 3 us at slow.
+The plain inverter is kept, and the fs trip stays open in the pending list.
+The read-1 margin is not affected, since that row's figure already uses the
+trip of each column's own sample.
+
+2.2 Level shifter on a falling input
+------------------------------------
+In the first current-mirror shifter the cut-off switch sat at the diode's
+source, so on a falling input the pull-down had to overpower the mirror output
+with its gate still at 0 V. That took 1.6 us at tt. The switch now sits
+between the diode and the input device, and a weak stacked keeper holds the
+internal node high.
+
+2.3 Level shifter at slow
+-------------------------
+The mirror was starved by its own output switch before the output buffer
+switched, which gave 1.5 to 1.8 us at slow. The first buffer is now skewed to
+trip early, and the rise takes 433 ns at slow.
+
+2.4 Level shifter static current
+--------------------------------
+The mirror copied the leakage of the long input device, which gave 1.4 nA at
+tt and 116 nA at fast on VDDP. The input is now a stack of two devices and the
+mirror gain is 2, which gives 0.32 nA at tt. The budget of 1 nA is still
+missed at fast (34.6 nA) and fs (15.2 nA) on VDDP.
+
+3. Periphery
+============
+
+3.1 Replica margin
+------------------
+The first replica (a copy of the slowest decoder path plus one inverter and
+the DONE gate) settled only 0.10 ns after the slowest decoder output at slow,
+and 0.06 ns at tt. Seven small inverters were added, and the margin is 0.11 to
+0.31 ns over the five corners (decoder bench).
+
+3.2 Replica energy
+------------------
+The full-size replica drew 0.074 pJ per access at tt. It now has half the
+width and load of the decoder path, and the decoder and replica together draw
+0.145 pJ at tt for an access that flips every address bit. This is above the
+0.1 pJ share of the energy budget.
+
+3.3 Cells back-driving the gated array rail
+-------------------------------------------
+In the header bench a cell written with its write word line still high
+charged VDDAG through the write driver's PMOS drains while the header was off.
+In the macro the word-line clamps hold every WWL low in sleep, which prevents
+this, so the clamps must release only after the headers are on.
+
+4. Sequencer and macro
+======================
+
+4.1 Address and data latches
+----------------------------
+Single latches on ADDR and DIN must be open while CLK is low to sample at the
+rising edge. A write at edge k then lets the next address into the decoder at
+the falling edge k+1/2, while the word-line enable is still falling. ADDR and
+DIN are now held in rising-edge flip-flops behind clock gates, so decoder
+inputs and bitlines move only at a rising edge.
+
+4.2 Reset missed in the RTL test
+--------------------------------
+The first RTL test started with RST_N already low, so the asynchronous reset
+never saw a falling edge and the flip-flops stayed unknown. The test now
+raises RST_N and drops it after 1 ns, as a power-on reset does.
+
+4.3 Kit cell models in Icarus
+-----------------------------
+Icarus stops on the specify blocks of the kit's Verilog cell models. The
+gate-level test and the d_cosim form use functional cell models written by
+Yosys from the kit's Liberty file instead.
+
+4.4 Vectors wider than 32 bits in d_cosim
+-----------------------------------------
+A d_cosim instance with a 43-bit input vector never finished. Vectors up to
+32 bits work, so the d_cosim form drives the netlist's own ports (at most 16
+bits each), in declaration order and MSB first.
+
+4.5 Time step fixed by the output step
+--------------------------------------
+The first whole-macro run took 3,268 time points for 30 us, because ngspice
+limits the internal step to the print step when none is given. Benches now
+give a maximum step of 0.5 us (0.1 us where a delay is timed).
+
+4.6 Metastable array at the operating point
+-------------------------------------------
+The operating point left all 256 cells balanced at 0.30 V, because nothing
+breaks their symmetry. Each bench now starts the array from fixed-seed
+power-up contents set with .ic.
+
+4.7 Transistor sequencer in the whole macro
+-------------------------------------------
+With the sequencer as transistors, every whole-macro transient stopped with a
+time step too small at the first input edge while the periphery was gated
+(tt, 40.02 us into the two-cycle run). The same netlist alone runs through the
+same stimulus, and the macro runs when VDDPG is tied to VDDP. Tighter and
+looser tolerances, gear of order 2, KLU, a larger gmin, a shunt resistance,
+slower input edges, more Newton iterations and an NMOS discharge on VDDPG all
+stopped at the same time point. The whole-macro benches therefore run the
+d_cosim form, whose outputs reach the analog blocks through kit buffers as
+transistors, and the energy bench runs the transistor netlist beside the macro
+on its own supply to count the sequencer's energy. The transistor form in the
+whole macro stays open in the pending list.
+
+4.8 Register outputs lost in d_cosim
+------------------------------------
+In the d_cosim form the address and data registers never changed at the
+analog side, although the Icarus netlist beneath them did. ngspice's Icarus
+bridge misses an output that a register changes in the nonblocking region.
+The wrapper now passes every output through a 1 ns delay, which the bridge
+reports. Runs made before this fix wrote no data into the array and were
+discarded.
+
+4.9 Shifter outputs during the first supply ramp
+------------------------------------------------
+With VDDP rising first, the shifter outputs reached 285 mV during the 10 us
+ramp (powerup bench, tt), because the sleep clamp's gate follows the ramping
+rail through the sequencer. Once VDDP has settled the clamps hold every
+output low. The power-up row judges the settled windows, and the bench prints
+the ramp peak as ls_ramp_mv.

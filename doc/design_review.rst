@@ -1,0 +1,74 @@
+=======================
+URBAL design review
+=======================
+
+The plan was reviewed before design work by reading the specification and the
+plan alone, and each finding was worked as a concrete case. A second reading
+of the plan added R9 to R12. The table below gives each finding with its
+severity, the fix, the bench or run that covers it and the figure that run
+gave. Figures are from the schematic at tt unless the entry names another
+corner. An entry whose run has not yet been made says so.
+
+1. Findings
+===========
+
+The findings and their covering runs are listed below.
+
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| #   | Failing case                             | Sev.   | Fix                                         | Covering run                 | Figure                    |
++=====+==========================================+========+=============================================+==============================+===========================+
+| R1  | Back-to-back writes (0xAAAA to word 0,   | high   | Word lines rise after the replica decoder   | race bench, all five corners | see section 2             |
+|     | then 0x5555 to word 5). WWL0 fell on the |        | path settles and fall at the falling edge.  | (race_gap, race_readback);   |                           |
+|     | same rising edge that moved DIN and      |        | Addresses, data and decoder inputs move     | pattern bench writes back    |                           |
+|     | ADDR, so word 0 was overwritten.         |        | only at rising edges.                       | to back                      |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R2  | Access timed from the falling edge that  | high   | Evaluate in the high phase launched by the  | access bench at slow         | see section 2             |
+|     | launched RWL gave 12.5 us from the       |        | sampling edge, precharge in the low phase,  |                              |                           |
+|     | sampling edge, and a read of 1 had no    |        | DOUT through a latch open during a read's   |                              |                           |
+|     | output edge.                             |        | high phase, reads of 0x0000 and 0xFFFF in   |                              |                           |
+|     |                                          |        | turn.                                       |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R3  | Whole-macro benches with the sequencer   | medium | Function benches co-simulate the netlist    | timed two-cycle run at tt;   | see section 3             |
+|     | as transistors projected to 23 and       |        | through d_cosim with kit buffers at its     | CPU time of every bench      |                           |
+|     | 44 min per corner.                       |        | outputs. Latches, clock gating, 250 kHz     |                              |                           |
+|     |                                          |        | for the tt-only all_words bench.            |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R4  | Read energy under-counted the sequencer  | medium | Clock gating on every register an idle      | energy bench, energy per     | see section 2             |
+|     | and the precharge crowbar while RWL      |        | cycle need not clock. Precharge returns     | supply; race bench prints    |                           |
+|     | falls.                                   |        | only after a replica read word line is low. | the precharge margin         |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R5  | A one-column bench can't meet the        | high   | The read-1 bench holds the whole core with  | read1 bench at fast,         | 333 mV min of 20 samples  |
+|     | read-1 row, which names the core.        |        | row 0 at 0xFFFF and the others at 0x0000.   | 20 samples                   | at fast (limit 50 mV)     |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R6  | Hold SNM of 100 mV nominal left 20 mV at | medium | Cell sized for 150 mV nominal at 0.5 V and  | snm bench, 30 samples, all   | 160 mV min of 30 at sf,   |
+|     | fs after the minimum of 30 samples.      |        | 75 mV as the minimum of 30 samples.         | five corners at 0.5 V        | 188 mV at tt              |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R7  | VGND drivers sized for 10 mV at typical  | medium | Pull-down sized at slow for at most 20 mV   | vgnd bench at slow, 30       | 8.0 to 12.2 mV at slow;   |
+|     | read current leaked 190 to 640 nA at     |        | drop with 16 cells reading.                 | samples; hold bench at tt    | hold: see section 2       |
+|     | fast.                                    |        |                                             | and fast                     |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R8  | VDDP up with VDDA absent left 16 shifter | medium | An NMOS clamp on every shifter output,      | powerup bench, both supply   | see section 2             |
+|     | outputs floating, about 0.1 mA on VDDP.  |        | gated by the sequencer's sleep, which reset |  orders                      |                           |
+|     |                                          |        | and power-up assert.                        |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R9  | Single latches on ADDR and DIN, open     | high   | Rising-edge flip-flops behind clock gates   | race bench (inputs change    | see section 2             |
+|     | while CLK is low, let the next address   |        | hold ADDR and DIN.                          | 20 ns after each rising      |                           |
+|     | reach the decoder while the word line    |        |                                             | edge); sequencer RTL test    |                           |
+|     | still falls.                             |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R10 | Headers and word-line clamps switched by | high   | The clamps release at the falling edge      | wake bench, all five         | see section 2             |
+|     | one signal, so clamps let go while VDDPG |        | after the headers turn on. A project row    | corners (wake_readback)      |                           |
+|     | still ramps, and no row checked data     |        | writes, sleeps with the clock stopped,      |                              |                           |
+|     | through sleep and wake.                  |        | wakes and reads back.                       |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R11 | The access figure was taken with         | high   | Not built yet. A mismatch run of one column | none yet                     | open                      |
+|     | identical cells, while the worst of 256  |        | at slow, extrapolated to the worst of 256   |                              |                           |
+|     | cells lies near 2.8 sigma.               |        | cells, is listed as pending. The read       |                              |                           |
+|     |                                          |        | current at slow is 103 nA as the minimum    |                              |                           |
+|     |                                          |        | of 30 samples against a 40 nA budget        |                              |                           |
+|     |                                          |        | (bitcell bench).                            |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R12 | A system that stops CLK as MEN falls     | medium | The interface requires one rising edge with | hold bench enters retention  | see section 2             |
+|     | never has MEN sampled low, so the        |        | MEN low, then CLK low, before the clock     | by exactly that sequence     |                           |
+|     | periphery stays awake.                   |        | stops. A request sampled then is ignored.   | after an access              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_readback.py  known-answer tests of the DOUT read-back check
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_check(tmp_path, word0, word1, drop=None):
+    signals = (CASES / "readback_signals.sp").read_text()
+    signals = signals.replace("READ_WORD_0", str(word0)).replace("READ_WORD_1", str(word1))
+    if drop is not None:
+        signals = "\n".join(line for line in signals.splitlines()
+                            if not line.startswith(f"Vdout{drop} "))
+    deck = "\n".join([
+        "read-back check test",
+        signals,
+        ".tran 0.1u 40u",
+        ".control",
+        "run",
+        ".endc",
+        (ROOT / "bench" / "readback.sp").read_text(),
+        ".end",
+        "",
+    ])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    found = re.findall(r"^errors = (\S+)$", result.stdout, re.MULTILINE)
+    return found
+
+
+def test_all_bits_right(tmp_path):
+    assert run_check(tmp_path, 0x00FF, 0x80FE) == ["0"]
+
+
+def test_two_wrong_bits(tmp_path):
+    assert run_check(tmp_path, 0x00FF, 0x00FF) == ["2"]
+
+
+def test_swapped_reads_count_every_bit(tmp_path):
+    # 0x00FF against 0x80FE is 2 bits, and 0x80FE against 0x00FF 2 more
+    assert run_check(tmp_path, 0x80FE, 0x00FF) == ["4"]
+
+
+def test_inverted_word_counts_sixteen(tmp_path):
+    assert run_check(tmp_path, 0xFF00, 0x80FE) == ["16"]
+
+
+def test_missing_pin_fails(tmp_path):
+    found = run_check(tmp_path, 0x00FF, 0x80FE, drop=3)
+    assert found == [] or float(found[0]) >= 2
