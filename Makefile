@@ -17,17 +17,17 @@ all: seq stimulus
 # Sequencer: synthesis, SPICE netlist, d_cosim form
 # ----------------------------------------------------------------------------
 
-seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_gates.sp $(SEQ)/urbal_seq.vvp
+seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_xspice.sp $(SEQ)/urbal_seq_gates.sp $(SEQ)/urbal_seq.vvp
 
 $(SEQ)/urbal_seq.json $(SEQ)/urbal_seq.v: rtl/urbal_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ)
 	SEQ_OUT=$(SEQ) TMPDIR=/tmp yosys -c scripts/synth_seq.tcl > $(SEQ)/yosys.log 2>&1 \
 	  || (tail -20 $(SEQ)/yosys.log; exit 1)
 
-$(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
+$(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_seq_xspice.sp: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) \
 	  --spice $(SEQ)/urbal_seq.sp --cosim $(SEQ)/urbal_seq_cosim.sp --vvp $(SEQ)/urbal_seq.vvp \
-	  --pins $(SEQ)/urbal_seq_pins.v
+	  --pins $(SEQ)/urbal_seq_pins.v --xspice $(SEQ)/urbal_seq_xspice.sp
 
 # The transistor netlist under a second name, so that the energy bench can
 # hold it beside the d_cosim form.

@@ -3,9 +3,14 @@ URBAL access bench, read 0x0000 after 0xFFFF and back
 * access.sp  read access time and column match
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/access.sp
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow,
+* where cold leakage leaves some device-internal nodes almost floating. It
+* adds about 1 pA per node, so the hold bench runs without it.
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and macro

@@ -3,10 +3,15 @@ URBAL read energy bench, 0x0000 after 0xFFFF at 500 kHz
 * energy.sp  read energy per word from both supplies
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include build/seq/urbal_seq_gates.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/energy.sp
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow,
+* where cold leakage leaves some device-internal nodes almost floating. It
+* adds about 1 pA per node, so the hold bench runs without it.
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and macro

@@ -3,7 +3,7 @@ URBAL hold current bench, retention with the clock stopped
 * hold.sp  supply current in retention
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/hold.sp
 
@@ -40,7 +40,7 @@ Cdout15 dout15 0 10f
 
 .control
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddp vdda i(VDDA) i(VDDP)
-tran 0.5u $&sim_end 0 0.5u
+tran 0.5u $&sim_end 0 0.5u uic
 rusage totiter traniter tranpoints trantime
 
 * ----------------------------------------------------------------------------

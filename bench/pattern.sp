@@ -3,10 +3,15 @@ URBAL pattern bench, checkerboard and inverse on words 0, 5, 10 and 15
 * pattern.sp  whole-macro write and read-back of four words
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/pattern.sp
 .options method=gear reltol=1e-4
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow,
+* where cold leakage leaves some device-internal nodes almost floating. It
+* adds about 1 pA per node, so the hold bench runs without it.
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and macro

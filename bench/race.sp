@@ -3,9 +3,14 @@ URBAL race bench, back-to-back writes and a read
 * race.sp  word-line fall against decoder and bitline moves
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/race.sp
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow,
+* where cold leakage leaves some device-internal nodes almost floating. It
+* adds about 1 pA per node, so the hold bench runs without it.
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and macro

@@ -3,9 +3,14 @@ URBAL retention bench, array supply dip to 0.3 V in sleep
 * retention.sp  stored pattern through a VDDA dip
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_cosim.sp
+.include build/seq/urbal_seq_xspice.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/retention.sp
+
+* A 1 Tohm shunt on every node lets the operating point converge at slow,
+* where cold leakage leaves some device-internal nodes almost floating. It
+* adds about 1 pA per node, so the hold bench runs without it.
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and macro

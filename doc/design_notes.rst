@@ -125,9 +125,9 @@ Yosys from the kit's Liberty file instead.
 
 4.4 Vectors wider than 32 bits in d_cosim
 -----------------------------------------
-A d_cosim instance with a 43-bit input vector never finished. Vectors up to
-32 bits work, so the d_cosim form drives the netlist's own ports (at most 16
-bits each), in declaration order and MSB first.
+A d_cosim instance with a 43-bit input vector never finished, and vectors up
+to 32 bits map their bits in an order of their own. The d_cosim form drives a
+wrapper whose ports are single bits.
 
 4.5 Time step fixed by the output step
 --------------------------------------
@@ -150,19 +150,25 @@ same stimulus, and the macro runs when VDDPG is tied to VDDP. Tighter and
 looser tolerances, gear of order 2, KLU, a larger gmin, a shunt resistance,
 slower input edges, more Newton iterations and an NMOS discharge on VDDPG all
 stopped at the same time point. The whole-macro benches therefore run the
-d_cosim form, whose outputs reach the analog blocks through kit buffers as
-transistors, and the energy bench runs the transistor netlist beside the macro
+XSPICE form of note 4.8, whose outputs reach the analog blocks through kit
+buffers as transistors, and the energy bench runs the transistor netlist beside the macro
 on its own supply to count the sequencer's energy. The transistor form in the
 whole macro stays open in the pending list.
 
 4.8 Register outputs lost in d_cosim
 ------------------------------------
 In the d_cosim form the address and data registers never changed at the
-analog side, although the Icarus netlist beneath them did. ngspice's Icarus
-bridge misses an output that a register changes in the nonblocking region.
-The wrapper now passes every output through a 1 ns delay, which the bridge
-reports. Runs made before this fix wrote no data into the array and were
-discarded.
+analog side, although the Icarus netlist beneath them did (seen with a
+monitor in the wrapper). With the netlist alone, passing every output through
+a 1 ns delay in the wrapper brought the register outputs through. Inside the
+whole macro they were still lost, and every write stored zeros (hold bench at
+tt, 8 wrong bits of 16). The cause in ngspice's Icarus bridge was not found.
+The function benches therefore run a third form of the same synthesised
+netlist, in which each kit cell is an XSPICE digital primitive (gates,
+d_dff, d_dlatch) with a 1 ns delay, fed and read through bridges, and whose
+outputs reach the analog blocks through kit buffers as transistors. The
+d_cosim form is still built, and its use in the benches stays open in the
+pending list. Runs made before the change wrote no data and were discarded.
 
 4.9 Shifter outputs during the first supply ramp
 ------------------------------------------------
@@ -171,3 +177,13 @@ ramp (powerup bench, tt), because the sleep clamp's gate follows the ramping
 rail through the sequencer. Once VDDP has settled the clamps hold every
 output low. The power-up row judges the settled windows, and the bench prints
 the ramp peak as ls_ramp_mv.
+
+4.10 Operating point at slow
+----------------------------
+At slow the operating point of the whole macro failed, with a singular
+matrix at a device-internal node of a level shifter, where cold leakage
+leaves almost no conductance. Starting from initial conditions instead
+stopped at the first time point. The whole-macro benches now set a 1 Tohm
+shunt on every node (rshunt), which adds about 1 pA per node. The hold bench,
+whose figure is a leakage current, runs without it, and its operating point
+converges at tt (hold bench).
