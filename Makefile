@@ -54,10 +54,8 @@ $(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_se
 # tt-only benches all_words and retention at 250 kHz.
 
 PERIOD_pattern   := 20e-6
-PERIOD_wake      := 20e-6
 PERIOD_access    := 20e-6
 PERIOD_hold      := 20e-6
-PERIOD_race      := 20e-6
 PERIOD_energy    := 2e-6
 PERIOD_all_words := 4e-6
 PERIOD_retention := 20e-6

@@ -3,12 +3,14 @@
 * ----------------------------------------------------------------------------
 * Included after a bench's own .control section has run the transient. The
 * schedule (nreads, read_time<k>, read_word<k>) comes from the stimulus file.
+* Reads after a stopped clock (stop_end) are also counted as wake errors.
 
 .control
 
 * A failed measure keeps its old value, so the level is reset to -1 first.
 let half = v(vddp)[0] / 2
 let errors = 0
+let wake_errors = 0
 let k = 0
 while k < nreads
   let t = read_time$&k
@@ -25,9 +27,15 @@ while k < nreads
     end
     if level < 0
       let errors = errors + 1
+      if t > stop_end
+        let wake_errors = wake_errors + 1
+      end
     else
       if got <> expect
         let errors = errors + 1
+        if t > stop_end
+          let wake_errors = wake_errors + 1
+        end
       end
     end
     let b = b + 1
@@ -38,4 +46,5 @@ end
 let bits = 16 * nreads
 echo "bits = $&bits"
 echo "errors = $&errors"
+echo "wake_errors = $&wake_errors"
 .endc

@@ -17,10 +17,10 @@ The findings and their covering runs are listed below.
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | #   | Failing case                             | Sev.   | Fix                                         | Covering run                 | Figure                    |
 +=====+==========================================+========+=============================================+==============================+===========================+
-| R1  | Back-to-back writes (0xAAAA to word 0,   | high   | Word lines rise after the replica decoder   | race bench, all five corners | see section 2             |
-|     | then 0x5555 to word 5). WWL0 fell on the |        | path settles and fall at the falling edge.  | (race_gap, race_readback);   |                           |
-|     | same rising edge that moved DIN and      |        | Addresses, data and decoder inputs move     | pattern bench writes back    |                           |
-|     | ADDR, so word 0 was overwritten.         |        | only at rising edges.                       | to back                      |                           |
+| R1  | Back-to-back writes (0xAAAA to word 0,   | high   | Word lines rise after the replica decoder   | pattern bench, all five      | see section 2             |
+|     | then 0x5555 to word 5). WWL0 fell on the |        | path settles and fall at the falling edge.  | corners, back-to-back writes |                           |
+|     | same rising edge that moved DIN and      |        | Addresses, data and decoder inputs move     | and the printed gap          |                           |
+|     | ADDR, so word 0 was overwritten.         |        | only at rising edges.                       | (race_gap)                   |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R2  | Access timed from the falling edge that  | high   | Evaluate in the high phase launched by the  | access bench at slow         | see section 2             |
 |     | launched RWL gave 12.5 us from the       |        | sampling edge, precharge in the low phase,  |                              |                           |
@@ -34,7 +34,7 @@ The findings and their covering runs are listed below.
 |     |                                          |        | for the tt-only all_words bench.            |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R4  | Read energy under-counted the sequencer  | medium | Clock gating on every register an idle      | energy bench, energy per     | see section 2             |
-|     | and the precharge crowbar while RWL      |        | cycle need not clock. Precharge returns     | supply; race bench prints    |                           |
+|     | and the precharge crowbar while RWL      |        | cycle need not clock. Precharge returns     | supply; pattern bench prints |                           |
 |     | falls.                                   |        | only after a replica read word line is low. | the precharge margin         |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R5  | A one-column bench can't meet the        | high   | The read-1 bench holds the whole core with  | read1 bench at fast,         | 333 mV min of 20 samples  |
@@ -51,12 +51,12 @@ The findings and their covering runs are listed below.
 |     | outputs floating, about 0.1 mA on VDDP.  |        | gated by the sequencer's sleep, which reset |  orders                      |                           |
 |     |                                          |        | and power-up assert.                        |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R9  | Single latches on ADDR and DIN, open     | high   | Rising-edge flip-flops behind clock gates   | race bench (inputs change    | see section 2             |
+| R9  | Single latches on ADDR and DIN, open     | high   | Rising-edge flip-flops behind clock gates   | pattern bench (inputs change | see section 2             |
 |     | while CLK is low, let the next address   |        | hold ADDR and DIN.                          | 20 ns after each rising      |                           |
 |     | reach the decoder while the word line    |        |                                             | edge); sequencer RTL test    |                           |
 |     | still falls.                             |        |                                             |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R10 | Headers and word-line clamps switched by | high   | The clamps release at the falling edge      | wake bench, all five         | see section 2             |
+| R10 | Headers and word-line clamps switched by | high   | The clamps release at the falling edge      | pattern bench, all five      | see section 2             |
 |     | one signal, so clamps let go while VDDPG |        | after the headers turn on. A project row    | corners (wake_readback)      |                           |
 |     | still ramps, and no row checked data     |        | writes, sleeps with the clock stopped,      |                              |                           |
 |     | through sleep and wake.                  |        | wakes and reads back.                       |                              |                           |

@@ -71,6 +71,9 @@ def scenario(name):
                 data = CHECKER if (index + phase) % 2 == 0 else CHECKER ^ 0xFFFF
                 cycles.append(write(addr, data))
             cycles += [read(addr) for addr in WORDS]
+        cycles += sleep_and_stop(2)
+        cycles += [idle(men=0), idle()]
+        cycles += [read(addr) for addr in WORDS]
         cycles.append(idle())
     elif name == "all_words":
         cycles += [write(addr, address_unique(addr)) for addr in range(16)]
@@ -80,16 +83,13 @@ def scenario(name):
         cycles += [write(3, 0xA5A5), read(3)]
     elif name in ("access", "energy"):
         cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1), idle()]
-    elif name == "race":
-        cycles += [write(0, 0xAAAA), write(5, 0x5555), write(15, 0x0F0F), read(0),
-                   read(0), read(5), read(15), idle()]
     elif name == "hold":
         cycles += [write(addr, CHECKER ^ (0xFFFF * (index % 2))) for index, addr in enumerate(WORDS)]
         cycles += [read(0)]
         cycles += sleep_and_stop(12)
-    elif name in ("wake", "retention"):
+    elif name == "retention":
         cycles += [write(addr, CHECKER ^ (0xFFFF * (index % 2))) for index, addr in enumerate(WORDS)]
-        cycles += sleep_and_stop(6 if name == "retention" else 2)
+        cycles += sleep_and_stop(6)
         cycles += [idle(men=0), idle()]
         cycles += [read(addr) for addr in WORDS]
         cycles.append(idle())

@@ -54,3 +54,16 @@ def test_inverted_word_counts_sixteen(tmp_path):
 def test_missing_pin_fails(tmp_path):
     found = run_check(tmp_path, 0x00FF, 0x80FE, drop=3)
     assert found == [] or float(found[0]) >= 2
+
+
+def test_wake_errors_count_reads_after_the_stopped_clock(tmp_path):
+    signals = (CASES / "readback_signals.sp").read_text()
+    signals = signals.replace("READ_WORD_0", str(0x00FF)).replace("READ_WORD_1", str(0x00FF))
+    signals = signals.replace(".csparam stop_end=1", ".csparam stop_end=20u")
+    deck = "\n".join(["read-back wake test", signals, ".tran 0.1u 40u", ".control", "run", ".endc",
+                      (ROOT / "bench" / "readback.sp").read_text(), ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert re.findall(r"^errors = (\S+)$", result.stdout, re.MULTILINE) == ["2"]
+    assert re.findall(r"^wake_errors = (\S+)$", result.stdout, re.MULTILINE) == ["2"]

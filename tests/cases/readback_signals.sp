@@ -6,6 +6,7 @@
 * bits (bit 15 high and bit 0 low).
 
 .csparam nreads=2
+.csparam stop_end=1
 .csparam read_time0=10u read_word0=READ_WORD_0
 .csparam read_time1=30u read_word1=READ_WORD_1
 
