@@ -40,7 +40,7 @@ Cdout15 dout15 0 10f
 
 .control
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vddp vdda i(VDDA) i(VDDP)
-tran 0.5u $&sim_end 0 0.5u uic
+tran 0.5u $&sim_end 0 0.5u
 rusage totiter traniter tranpoints trantime
 
 * ----------------------------------------------------------------------------

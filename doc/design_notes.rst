@@ -187,3 +187,13 @@ stopped at the first time point. The whole-macro benches now set a 1 Tohm
 shunt on every node (rshunt), which adds about 1 pA per node. The hold bench,
 whose figure is a leakage current, runs without it, and its operating point
 converges at tt (hold bench).
+
+4.11 Falling edge after a read at slow
+--------------------------------------
+At slow, the pattern and access runs stop with a time step too small at the
+falling clock edge that ends the first read in which bitlines were
+discharged (pattern at 170 us, access at 150 us, trouble reported at the VDDP
+source). Reads that leave every bitline high pass that edge. Before the stop
+the access run timed the read of 0x0000 at 0.56 us and a column spread of
+4.2 %. The cause has not been found, and the rows that need slow stay open in
+the pending list.

@@ -72,3 +72,41 @@ The findings and their covering runs are listed below.
 |     | never has MEN sampled low, so the        |        | MEN low, then CLK low, before the clock     | by exactly that sequence     |                           |
 |     | periphery stays awake.                   |        | stops. A request sampled then is ignored.   | after an access              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+
+2. Figures of the covering runs
+===============================
+
+The table below gives the figures that the covering runs have printed so
+far. All are from the schematic. A run that has not printed its figure is
+named as such, and its row stays in the pending list.
+
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| Finding | Run                                           | Figure                                                           |
++=========+===============================================+==================================================================+
+| R1, R9  | pattern bench, race_gap and race_precharge    | not measured at slow, where the run stops at 170 us (design      |
+|         |                                               | notes 4.11); the other corners are in the CI run                 |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R2      | access bench at slow                          | 0.56 us for the read of 0x0000; the run stops at 150 us, before  |
+|         |                                               | the read of 0xFFFF                                               |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R3      | timed two-cycle run at tt (d_cosim form)      | 3,192 time points, 11,000 Newton iterations and 526 s for seven  |
+|         |                                               | cycles; a pattern run of 30 cycles takes over 40 minutes with    |
+|         |                                               | eight runs sharing the machine                                   |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R4      | energy bench at tt                            | 3.14 pJ (0.36 pJ VDDA, 1.78 pJ VDDP periphery, 1.00 pJ sequencer)|
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R5      | read1 bench at fast, 20 samples               | 333.1 mV minimum                                                 |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R6      | snm bench at 0.5 V, 30 samples                | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf, fs|
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R7      | vgnd bench at slow, 30 samples; hold bench    | 8.0 to 12.2 mV drop; 1.75 nA hold current at tt                  |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R8      | powerup bench at tt                           | 0.030 uA of VDDP current with VDDA absent                        |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R10     | pattern bench, wake_readback                  | not measured at slow (as R1); other corners in the CI run        |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R11     | none                                          | open                                                             |
++---------+-----------------------------------------------+------------------------------------------------------------------+
+| R12     | hold bench at tt, retention entered by one    | 1.75 nA from VDDA, 17.3 nA from VDDP                             |
+|         | edge with MEN low after a read                |                                                                  |
++---------+-----------------------------------------------+------------------------------------------------------------------+

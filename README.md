@@ -42,19 +42,64 @@ Blocks marked (g) run from the gated rails. Each block is one SPICE
 subcircuit in spice/, and the sequencer is rtl/urbal_seq.sv, synthesised onto
 sg13g2_stdcell.
 
-## 2. Results
+## 2. Interface
+
+Every signal port is at VDDP levels, and inputs are sampled on the rising
+edge of CLK. The ports are listed below.
+
+| Port | Dir | Function |
+|------|-----|----------|
+| CLK | in | clock, 50 % duty, stopped low in retention |
+| RST_N | in | asynchronous reset of the sequencer, active low, held low while VDDP rises |
+| MEN | in | 1 enables the periphery, 0 selects retention |
+| WEN | in | write request |
+| REN | in | read request |
+| ADDR[3:0] | in | word address |
+| DIN[15:0] | in | write data |
+| DOUT[15:0] | out | read data, valid within the high phase of a read and held until the next read |
+| VDDA | supply | array, 0.5 to 0.7 V |
+| VDDP | supply | periphery and sequencer, 1.08 to 1.32 V |
+| VSS | supply | common ground |
+
+A write and a read requested in the same cycle perform the write only. A
+request while MEN is low, or in the cycle in which MEN rises, is ignored. To
+enter retention, MEN is lowered and CLK must give exactly one more rising
+edge, then return low before it stops, so that the sequencer samples MEN low.
+The word-line and shifter clamps are released half a cycle after the headers
+turn on, and the first access is allowed one cycle after MEN rises.
+
+## 3. Results
 
 The table below gives the figure of each row of the specification as the
 last `signoff sim` run of its bench printed it. Every figure comes from the
 schematic, because the core is not drawn yet. The whole-macro benches run the
-sequencer in its d_cosim form (section 5 of the design notes says why).
+sequencer as XSPICE digital primitives built from the synthesised netlist
+(the design notes, section 4, say why), with kit buffers as transistors at
+its outputs.
 
-RESULTS_TABLE
+| Row | Limit | Corner | Figure | Run |
+|-----|-------|--------|--------|-----|
+| pattern, wrong bits of 128 | 0 | all five | not measured at slow (ngspice stops, design notes 4.11); other corners in the CI run | pattern bench |
+| all_words, wrong bits of 256 | 0 | tt | in the CI run | all_words bench |
+| access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF | access bench, CI run |
+| column_match | 10 % max | tt, slow, fast | 4.2 % at slow, from the same stopped run | access bench, CI run |
+| hold_snm, min of 30 samples | 60 mV min | tt, slow, fast, sf, fs at 0.5 V | 188.3, 182.8, 176.3, 160.2, 176.1 mV | snm bench, CI run |
+| read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
+| hold_current | 30 nA max | tt | 1.75 nA | hold bench, signoff sim at tt |
+| read_energy | 3 pJ max | tt | 3.14 pJ (missed) | energy bench, signoff sim at tt |
+| hold_current_fast (stretch) | 150 nA max | fast | not run yet; the array alone draws 198 nA | scratch array run |
+| retention_dip (stretch) | 0 bits | tt | not run yet | retention bench |
+| model_agreement, logic and flow rows | | | not built | |
+
+The project's own rows guard the design review. The power-up bench at tt
+gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA). The race gap,
+the precharge margin and the read-back after sleep come from the pattern
+bench at every corner.
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints.
 
-## 3. Use
+## 4. Use
 
 The project needs the `signoff` command, the sign-off of this project, which
 judges every bench against the locked limits. Only a run whose last line is
@@ -75,7 +120,7 @@ The main job, the pattern bench at tt:
 
 The whole sign-off is `signoff run signoff/urbal.toml`, which .ci/run calls.
 
-## 4. Files
+## 5. Files
 
 The repository is laid out as follows.
 
