@@ -87,7 +87,7 @@ named as such, and its row stays in the pending list.
 |         |                                               | notes 4.11); the other corners are in the CI run                 |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R2      | access bench at slow                          | 0.56 us for the read of 0x0000; the run stops at 150 us, before  |
-|         |                                               | the read of 0xFFFF                                               |
+|         |                                               | the read of 0xFFFF; 25 ns at tt and 16 ns at fast                |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R3      | timed two-cycle run at tt (d_cosim form)      | 3,192 time points, 11,000 Newton iterations and 526 s for seven  |
 |         |                                               | cycles; a pattern run of 30 cycles takes over 40 minutes with    |
@@ -101,7 +101,8 @@ named as such, and its row stays in the pending list.
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R7      | vgnd bench at slow, 30 samples; hold bench    | 8.0 to 12.2 mV drop; 1.75 nA hold current at tt                  |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
-| R8      | powerup bench at tt                           | 0.030 uA of VDDP current with VDDA absent                        |
+| R8      | powerup bench at tt                           | 0.030 uA of VDDP current with VDDA absent; shifter outputs at    |
+|         |                                               | 0.04 uV once settled, 285 mV peak during the first VDDP ramp     |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R10     | pattern bench, wake_readback                  | not measured at slow (as R1); other corners in the CI run        |
 +---------+-----------------------------------------------+------------------------------------------------------------------+

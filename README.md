@@ -81,8 +81,8 @@ its outputs.
 |-----|-------|--------|--------|-----|
 | pattern, wrong bits of 128 | 0 | all five | not measured at slow (ngspice stops, design notes 4.11); other corners in the CI run | pattern bench |
 | all_words, wrong bits of 256 | 0 | tt | in the CI run | all_words bench |
-| access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF | access bench, CI run |
-| column_match | 10 % max | tt, slow, fast | 4.2 % at slow, from the same stopped run | access bench, CI run |
+| access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF (25 ns at tt, 16 ns at fast) | access bench, CI run |
+| column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow from the same stopped run | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | tt, slow, fast, sf, fs at 0.5 V | 188.3, 182.8, 176.3, 160.2, 176.1 mV | snm bench, CI run |
 | read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
 | hold_current | 30 nA max | tt | 1.75 nA | hold bench, signoff sim at tt |
@@ -92,7 +92,9 @@ its outputs.
 | model_agreement, logic and flow rows | | | not built | |
 
 The project's own rows guard the design review. The power-up bench at tt
-gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA). The race gap,
+gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA) and shifter
+outputs of 0.04 uV once the first supply had settled (limit 100 mV), with a
+285 mV peak during the first VDDP ramp (signoff sim at tt). The race gap,
 the precharge margin and the read-back after sleep come from the pattern
 bench at every corner.
 
