@@ -79,8 +79,6 @@ def scenario(name):
         cycles += [write(addr, address_unique(addr)) for addr in range(16)]
         cycles += [read(addr) for addr in range(16)]
         cycles.append(idle())
-    elif name == "twocycle":
-        cycles += [write(3, 0xA5A5), read(3)]
     elif name in ("access", "energy"):
         cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1), idle()]
     elif name == "hold":
