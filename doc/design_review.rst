@@ -93,7 +93,7 @@ named as such, and its row stays in the pending list.
 |         |                                               | cycles; a pattern run of 30 cycles takes over 40 minutes with    |
 |         |                                               | eight runs sharing the machine                                   |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
-| R4      | energy bench at tt                            | 3.14 pJ (0.36 pJ VDDA, 1.78 pJ VDDP periphery, 1.00 pJ sequencer)|
+| R4      | energy bench at tt                            | 3.15 pJ (0.37 pJ VDDA, 1.78 pJ VDDP periphery, 1.00 pJ sequencer)|
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R5      | read1 bench at fast, 20 samples               | 333.1 mV minimum                                                 |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
