@@ -79,13 +79,13 @@ its outputs.
 
 | Row | Limit | Corner | Figure | Run |
 |-----|-------|--------|--------|-----|
-| pattern, wrong bits of 128 | 0 | all five | 0 at fs; not measured at slow (ngspice stops, design notes 4.11); tt, fast and sf still running when this was written | pattern bench, CI run |
+| pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast and fs; not measured at slow (ngspice stops, design notes 4.11); sf still running when this was written | pattern bench, CI run |
 | all_words, wrong bits of 256 | 0 | tt | in the CI run | all_words bench |
 | access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF (25 ns at tt, 16 ns at fast) | access bench, CI run |
 | column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow from the same stopped run | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | tt, slow, fast, sf, fs at 0.5 V | 188.3, 182.8, 176.3, 160.2, 176.1 mV | snm bench, CI run |
 | read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
-| hold_current | 30 nA max | tt | 1.75 nA | hold bench, signoff sim at tt |
+| hold_current | 30 nA max | tt | 1.75 nA (VDDP 17.3 nA) | hold bench, signoff sim at tt |
 | read_energy | 3 pJ max | tt | 3.15 pJ (missed) | energy bench, CI run |
 | hold_current_fast (stretch) | 150 nA max | fast | not run yet; the array alone draws 198 nA | scratch array run |
 | retention_dip (stretch) | 0 bits | tt | not run yet | retention bench |
@@ -96,9 +96,10 @@ gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA) and shifter
 outputs of 0.04 uV once the first supply had settled (limit 100 mV), with a
 285 mV peak during the first VDDP ramp (signoff sim at tt). The race gap,
 the precharge margin and the read-back after sleep come from the pattern
-bench at every corner. At fs the gap was 10.0 us (limit 2 us), the precharge
-returned 2.7 ns after the read word line fell (limit 0 ns), and the four words
-read back after sleep with 0 wrong bits (pattern bench, CI run).
+bench at every corner. At tt, fast and fs the gap was 10.0 us (limit 2 us),
+the precharge returned at least 2.6 ns after the read word line fell (limit
+0 ns), and the four words read back after sleep with 0 wrong bits (pattern
+bench, CI run).
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints.
