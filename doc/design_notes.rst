@@ -193,7 +193,7 @@ converges at tt (hold bench).
 At slow, the pattern and access runs stop with a time step too small at the
 falling clock edge that ends the first read in which bitlines were
 discharged (pattern at 170 us, access at 150 us, trouble reported at the VDDP
-source). Reads that leave every bitline high pass that edge. Before the stop
-the access run timed the read of 0x0000 at 0.56 us and a column spread of
-4.2 %. The cause has not been found, and the rows that need slow stay open in
+source). Reads that leave every bitline high pass that edge. A maximum step of 50 ns instead of 100 ns in the access
+run stopped at the same point. Before the stop the access run timed the read
+of 0x0000 at 0.56 us and a column spread of 4.2 %. The cause has not been found, and the rows that need slow stay open in
 the pending list.
