@@ -83,9 +83,9 @@ named as such, and its row stays in the pending list.
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | Finding | Run                                           | Figure                                                           |
 +=========+===============================================+==================================================================+
-| R1, R9  | pattern bench, race_gap and race_precharge    | 10.0 us gap and at least 2.6 ns precharge margin at tt, fast and |
-|         |                                               | fs; not measured at slow, where the run stops at 170 us (design  |
-|         |                                               | notes 4.11)                                                      |
+| R1, R9  | pattern bench, race_gap and race_precharge    | 10.0 us gap and at least 2.5 ns precharge margin at tt, fast, sf |
+|         |                                               | and fs; not measured at slow, where the run stops at 170 us      |
+|         |                                               | (design notes 4.11)                                              |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R2      | access bench at slow                          | 0.56 us for the read of 0x0000; the run stops at 150 us, before  |
 |         |                                               | the read of 0xFFFF; 25 ns at tt and 16 ns at fast                |
@@ -105,7 +105,7 @@ named as such, and its row stays in the pending list.
 | R8      | powerup bench at tt                           | 0.030 uA of VDDP current with VDDA absent; shifter outputs at    |
 |         |                                               | 0.04 uV once settled, 285 mV peak during the first VDDP ramp     |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
-| R10     | pattern bench, wake_readback                  | 0 wrong bits at tt, fast and fs; not measured at slow (as R1)    |
+| R10     | pattern bench, wake_readback                  | 0 wrong bits at tt, fast, sf and fs; not measured at slow (R1)   |
 +---------+-----------------------------------------------+------------------------------------------------------------------+
 | R11     | none                                          | open                                                             |
 +---------+-----------------------------------------------+------------------------------------------------------------------+

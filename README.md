@@ -79,7 +79,7 @@ its outputs.
 
 | Row | Limit | Corner | Figure | Run |
 |-----|-------|--------|--------|-----|
-| pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast and fs; not measured at slow (ngspice stops, design notes 4.11); sf still running when this was written | pattern bench, CI run |
+| pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; not measured at slow (ngspice stops, design notes 4.11) | pattern bench, CI run |
 | all_words, wrong bits of 256 | 0 | tt | in the CI run | all_words bench |
 | access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF (25 ns at tt, 16 ns at fast) | access bench, CI run |
 | column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow from the same stopped run | access bench, CI run |
@@ -96,8 +96,8 @@ gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA) and shifter
 outputs of 0.04 uV once the first supply had settled (limit 100 mV), with a
 285 mV peak during the first VDDP ramp (signoff sim at tt). The race gap,
 the precharge margin and the read-back after sleep come from the pattern
-bench at every corner. At tt, fast and fs the gap was 10.0 us (limit 2 us),
-the precharge returned at least 2.6 ns after the read word line fell (limit
+bench at every corner. At tt, fast, sf and fs the gap was 10.0 us (limit 2 us),
+the precharge returned at least 2.5 ns after the read word line fell (limit
 0 ns), and the four words read back after sleep with 0 wrong bits (pattern
 bench, CI run).
 
