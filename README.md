@@ -80,7 +80,7 @@ its outputs.
 | Row | Limit | Corner | Figure | Run |
 |-----|-------|--------|--------|-----|
 | pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; not measured at slow (ngspice stops, design notes 4.11) | pattern bench, CI run |
-| all_words, wrong bits of 256 | 0 | tt | in the CI run | all_words bench |
+| all_words, wrong bits of 256 | 0 | tt | no figure yet: the CI run stopped it at its then 60-minute limit (now 100) | all_words bench |
 | access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF (25 ns at tt, 16 ns at fast) | access bench, CI run |
 | column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow from the same stopped run | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | tt, slow, fast, sf, fs at 0.5 V | 188.3, 182.8, 176.3, 160.2, 176.1 mV | snm bench, CI run |
