@@ -14,7 +14,7 @@ SEQ       := build/seq
 all: seq stimulus
 
 # ----------------------------------------------------------------------------
-# Sequencer: synthesis, SPICE netlist, d_cosim form
+# Sequencer: synthesis, SPICE netlist, d_cosim and XSPICE forms
 # ----------------------------------------------------------------------------
 
 seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_xspice.sp $(SEQ)/urbal_seq_gates.sp $(SEQ)/urbal_seq.vvp
@@ -30,7 +30,7 @@ $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v $(SEQ)/urb
 	  --pins $(SEQ)/urbal_seq_pins.v --xspice $(SEQ)/urbal_seq_xspice.sp
 
 # The transistor netlist under a second name, so that the energy bench can
-# hold it beside the d_cosim form.
+# hold it beside the XSPICE form.
 $(SEQ)/urbal_seq_gates.sp: $(SEQ)/urbal_seq.sp
 	sed 's/^\.subckt urbal_seq /.subckt urbal_seq_gates /' $< > $@
 
@@ -51,7 +51,7 @@ $(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_se
 # Bench stimulus, committed, remade from scripts/stimulus.py
 # ----------------------------------------------------------------------------
 # Benches run at 50 kHz. The read energy bench runs at 500 kHz, and the
-# tt-only benches all_words and retention at 250 kHz.
+# tt-only all_words bench at 250 kHz.
 
 PERIOD_pattern   := 20e-6
 PERIOD_access    := 20e-6

@@ -25,18 +25,17 @@ while k < nreads
     if level > half
       let got = 1
     end
+    let wrong = 0
     if level < 0
-      let errors = errors + 1
-      if t > stop_end
-        let wake_errors = wake_errors + 1
-      end
+      let wrong = 1
     else
       if got <> expect
-        let errors = errors + 1
-        if t > stop_end
-          let wake_errors = wake_errors + 1
-        end
+        let wrong = 1
       end
+    end
+    let errors = errors + wrong
+    if t > stop_end
+      let wake_errors = wake_errors + wrong
     end
     let b = b + 1
   end
