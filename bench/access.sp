@@ -45,7 +45,7 @@ Cdout15 dout15 0 10f
 
 .control
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.xcore.rbl0 xmacro.xcore.rbl1 xmacro.xcore.rbl2 xmacro.xcore.rbl3 xmacro.xcore.rbl4 xmacro.xcore.rbl5 xmacro.xcore.rbl6 xmacro.xcore.rbl7 xmacro.xcore.rbl8 xmacro.xcore.rbl9 xmacro.xcore.rbl10 xmacro.xcore.rbl11 xmacro.xcore.rbl12 xmacro.xcore.rbl13 xmacro.xcore.rbl14 xmacro.xcore.rbl15 vddp vdda
-tran 0.05u $&sim_end 0 0.05u
+tran 0.1u $&sim_end 0 0.1u
 rusage totiter traniter tranpoints trantime
 
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-URBAL pattern bench, checkerboard and inverse on words 0, 5, 10 and 15, kept through sleep
+URBAL pattern bench, checkerboard and inverse on words 0, 6, 9 and 15, the inverse read after sleep
 * ----------------------------------------------------------------------------
 * pattern.sp  whole-macro write and read-back of four words
 * ----------------------------------------------------------------------------

@@ -406,6 +406,7 @@ save v(vdda) v(vddp) v(pch_b) v(xcore.rbl0) v(xcore.rbl1) v(xcore.rbl2) v(xcore.
 * Read 1, lowest bitline over 5 us
 * ----------------------------------------------------------------------------
 tran 5n 5.6u
+rusage totiter traniter tranpoints trantime
 let vp = v(vddp)[0]
 let half_p = vp/2
 let t_rel = -1

@@ -190,10 +190,64 @@ converges at tt (hold bench).
 
 4.11 Falling edge after a read at slow
 --------------------------------------
-At slow, the pattern and access runs stop with a time step too small at the
-falling clock edge that ends the first read in which bitlines were
+At slow, the pattern and access runs stopped with a time step too small at
+the falling clock edge that ends the first read in which bitlines were
 discharged (pattern at 170 us, access at 150 us, trouble reported at the VDDP
-source). Reads that leave every bitline high pass that edge. A maximum step of 50 ns instead of 100 ns in the access
-run stopped at the same point. Before the stop the access run timed the read
-of 0x0000 at 0.56 us and a column spread of 4.2 %. The cause has not been found, and the rows that need slow stay open in
-the pending list.
+source). Reads that leave every bitline high pass that edge. A maximum step
+of 50 ns instead of 100 ns in the access run stopped at the same point.
+
+The stop is numerical. ngspice chooses KLU's pivot order at the first time
+point and afterwards only refactors. At that point every level shifter is
+low, and its branch switch XMP5 ties the mirror node MIR to CUT. After a read
+of 0 the shifter is high, XMP5 is off, and at slow MIR was held only by the
+diode's leakage, 89 mV below VDDP (shifter_rest bench at slow, before the
+fix). The pivot chosen on the CUT row then collapsed.
+
+The node is now defined. A reset PMOS (XMPR, gate YB) ties MIR to VDDP
+whenever the shifter rests high. With it, KLU kept, and XMPR at 0.15/0.50 um,
+the access run at slow ran through (0.523 us, 0 wrong bits of 48) and so did
+the pattern run (0 wrong bits of 128, 2,010 CPU seconds). That size raised
+the read energy at tt from 3.15 to 3.30 pJ, because XMPR turned on against
+XMN1 while XMP5 was still on. At 0.15/2.00 um it holds MIR within 0.24 mV of
+VDDP at every corner (0 mV at slow, shifter_rest bench), and because it
+stops the mirror as soon as the output buffer trips, the read energy fell to
+3.01 pJ (energy bench at tt). The rising delay at slow is 388 ns against
+433 ns before, and the settled currents moved by less than 1 % (level_shifter
+bench at each corner).
+
+ngspice's Sparse solver was tried first. It ran the old shifter through at
+slow (access 0.565 us), but cost far more CPU, most of all at sf. There the
+pattern run took 5,740 CPU seconds, and a cut of its first 200 us had not
+finished after 20 minutes, where KLU took 940 CPU seconds. KLU stays.
+The shifter_rest bench stays as a row at every corner, with the sense
+inverter at the shifter input, the latch input as its load and an unrelated
+kit buffer switching on VDDP while the shifter rests high. Note that it
+reproduces the resting state, not the stop itself: that small circuit ran
+through with KLU and the old shifter, so the row guards the mirror node's
+level.
+
+4.12 Time points per clock edge
+-------------------------------
+A cut of the pattern run at tt (wake and four writes, 190 us) took 7,633
+time points and 737 CPU seconds, about 700 accepted points for a write cycle
+and 1,065 for a read. About 325 of a write cycle's points fall in the 8 ns
+after the rising edge and 250 in the 6 ns after the falling edge, so the
+step there is near 20 ps while the replica, decoder, word-line driver and
+cells switch one after another. Giving the XSPICE gates 0.1 ns instead of
+1 ns of delay changed the count by 4 %. The XSPICE devices make ngspice
+lower trtol from 7 to 1. With `set xtrtol=7` the access and pattern decks
+at tt stopped with a time step too small at the wake edge (60.0005 us), and
+so did the cut run with the header gate slowed to a 24 ns time constant
+(60.0102 us). The benches keep trtol at 1, and the pattern bench was cut
+from 27 clock edges to 22 instead (section 3 of the design review).
+
+4.13 Pattern words that a decoder swap maps onto themselves
+-----------------------------------------------------------
+The first pattern words (0, 5, 10 and 15) each use the predecode lines
+P(k) and Q(k) with the same k, so a read decoder with A1:A0 swapped for
+A3:A2 read every tested word from its own row. The words are now 0, 6, 9
+and 15. A pattern run at tt on a copy of the macro whose read decoder takes
+its address pins as aq2 aq3 aq0 aq1 printed 64 wrong bits of 128 (32 of the
+64 after sleep), a race gap of -1 (the read word line of the addressed row
+never fell) and a negative precharge margin, so the row fails (signoff sim
+at tt, outside CI). The same run on the macro as built gives 0 wrong bits.

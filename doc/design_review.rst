@@ -4,7 +4,9 @@ URBAL design review
 
 The plan was reviewed before design work by reading the specification and the
 plan alone, and each finding was worked as a concrete case. A second reading
-of the plan added R9 to R12. The table below gives each finding with its
+of the plan added R9 to R12. The review of the first whole macro added R13
+to R25, of which R15 and R20 are fixed and in the table. The others stand in
+the pending list. The table below gives each finding with its
 severity, the fix, the bench or run that covers it and the figure that run
 gave. Figures are from the schematic at tt unless the entry names another
 corner. An entry whose run has not yet been made says so.
@@ -71,6 +73,19 @@ The findings and their covering runs are listed below.
 | R12 | A system that stops CLK as MEN falls     | medium | The interface requires one rising edge with | hold bench enters retention  | see section 2             |
 |     | never has MEN sampled low, so the        |        | MEN low, then CLK low, before the clock     | by exactly that sequence     |                           |
 |     | periphery stays awake.                   |        | stops. A request sampled then is ignored.   | after an access              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R15 | The pattern words 0, 5, 10 and 15 each   | high   | The pattern words are 0, 6, 9 and 15, each  | pattern bench, all five      | see section 2             |
+|     | use predecode lines P(k) and Q(k) with   |        | on a distinct pair of predecode lines, so a | corners, and one run with the|                           |
+|     | the same k, so a read decoder with A1:A0 |        | swap reads another word's data.             | read decoder's address pins  |                           |
+|     | swapped for A3:A2 maps every tested word |        |                                             | swapped, at tt (design notes |                           |
+|     | onto itself.                             |        |                                             | 4.13)                        |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R20 | At slow, pattern and access stopped with | high   | A reset PMOS ties the shifter's mirror node | shifter_rest bench at all    | see section 2             |
+|     | a time step too small at the falling     |        | to VDDP while it rests high, so KLU's pivot | five corners; pattern and    |                           |
+|     | edge after the first read of 0, because  |        | on it holds (design notes 4.11). Sparse ran | access at slow               |                           |
+|     | KLU's pivot on the shifter's mirror node |        | through too, at far more CPU.               |                              |                           |
+|     | collapsed once that node was left to     |        |                                             |                              |                           |
+|     | leakage.                                 |        |                                             |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 
 2. Figures of the covering runs

@@ -56,7 +56,14 @@ def sleep_and_stop(stopped):
 
 
 CHECKER = 0xAAAA
-WORDS = [0, 5, 10, 15]
+
+# First, last and two interior words, each on its own pair of predecode
+# lines, so that a swap of address bits maps a tested word onto another.
+WORDS = [0, 6, 9, 15]
+
+
+def checkerboard(phase):
+    return [write(addr, CHECKER ^ (0xFFFF * ((index + phase) % 2))) for index, addr in enumerate(WORDS)]
 
 
 def address_unique(addr):
@@ -66,15 +73,14 @@ def address_unique(addr):
 def scenario(name):
     cycles = wake()
     if name == "pattern":
-        for phase in (0, 1):
-            for index, addr in enumerate(WORDS):
-                data = CHECKER if (index + phase) % 2 == 0 else CHECKER ^ 0xFFFF
-                cycles.append(write(addr, data))
-            cycles += [read(addr) for addr in WORDS]
+        # The inverse is read back only after a sleep with the clock stopped,
+        # so the same eight reads carry the wake check.
+        cycles += checkerboard(0)
+        cycles += [read(addr) for addr in WORDS]
+        cycles += checkerboard(1)
         cycles += sleep_and_stop(2)
         cycles += [idle(men=0), idle()]
         cycles += [read(addr) for addr in WORDS]
-        cycles.append(idle())
     elif name == "all_words":
         cycles += [write(addr, address_unique(addr)) for addr in range(16)]
         cycles += [read(addr) for addr in range(16)]
@@ -82,11 +88,11 @@ def scenario(name):
     elif name in ("access", "energy"):
         cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1), idle()]
     elif name == "hold":
-        cycles += [write(addr, CHECKER ^ (0xFFFF * (index % 2))) for index, addr in enumerate(WORDS)]
+        cycles += checkerboard(0)
         cycles += [read(0)]
         cycles += sleep_and_stop(12)
     elif name == "retention":
-        cycles += [write(addr, CHECKER ^ (0xFFFF * (index % 2))) for index, addr in enumerate(WORDS)]
+        cycles += checkerboard(0)
         cycles += sleep_and_stop(6)
         cycles += [idle(men=0), idle()]
         cycles += [read(addr) for addr in WORDS]

@@ -23,9 +23,13 @@ XMN2 Y    INB   VSS  VSS  sg13_lv_nmos w=0.50u l=1.00u ng=1 $ long L for low Vth
 * XMP5 passes the XMN1 current into the diode only while Y is low, so the
 * mirror stops once Y has risen, and the weak keeper XMPK then holds Y high.
 * Neither state leaves a DC path from VDDP.
+*
+* With Y high the diode carries no current, and at slow MIR was held only by
+* leakage, 90 mV below VDDP. XMPR ties it to VDDP once the buffer has tripped.
 XMP3 MIR  MIR   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ mirror diode
 XMP4 Y    MIR   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 $ mirror gain 2
 XMP5 MIR  Y     CUT  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ branch switch
+XMPR MIR  YB    VDDP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ weak, only holds MIR against leakage and stops the mirror early
 XMPK Y    YB    KEEP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ keeper, weak against XMN2 at sf
 XMPL KEEP YB    VDDP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ stacked with XMPK to weaken it
 
