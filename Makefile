@@ -9,7 +9,7 @@ CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 SEQ       := build/seq
 
-.PHONY: all seq stimulus test test-python test-seq signoff pattern clean
+.PHONY: all seq stimulus test test-python test-seq signoff pattern run-table clean
 
 all: seq stimulus
 
@@ -93,6 +93,11 @@ signoff: seq
 
 pattern: seq
 	signoff sim signoff/urbal.toml pattern --corner tt
+
+# The run table from the logs of the last signoff run; RUN names that run
+# and WALL gives its wall time in seconds.
+run-table:
+	$(PYTHON) scripts/run_table.py build/signoff/urbal --run "$(RUN)" --wall $(WALL) > doc/run_table.rst
 
 clean:
 	rm -rf build

@@ -239,7 +239,7 @@ lower trtol from 7 to 1. With `set xtrtol=7` the access and pattern decks
 at tt stopped with a time step too small at the wake edge (60.0005 us), and
 so did the cut run with the header gate slowed to a 24 ns time constant
 (60.0102 us). The benches keep trtol at 1, and the pattern bench was cut
-from 27 clock edges to 22 instead (section 3 of the design review).
+from 27 clock edges to 22 instead (the URBAL run table gives its cost).
 
 4.13 Pattern words that a decoder swap maps onto themselves
 -----------------------------------------------------------

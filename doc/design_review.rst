@@ -30,7 +30,7 @@ The findings and their covering runs are listed below.
 |     | output edge.                             |        | high phase, reads of 0x0000 and 0xFFFF in   |                              |                           |
 |     |                                          |        | turn.                                       |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R3  | Whole-macro benches with the sequencer   | medium | Function benches co-simulate the netlist    | timed two-cycle run at tt;   | see section 3             |
+| R3  | Whole-macro benches with the sequencer   | medium | Function benches co-simulate the netlist    | timed two-cycle run at tt;   | see the URBAL run table   |
 |     | as transistors projected to 23 and       |        | through d_cosim with kit buffers at its     | CPU time of every bench      |                           |
 |     | 44 min per corner.                       |        | outputs. Latches, clock gating, 250 kHz     |                              |                           |
 |     |                                          |        | for the tt-only all_words bench.            |                              |                           |
@@ -91,39 +91,47 @@ The findings and their covering runs are listed below.
 2. Figures of the covering runs
 ===============================
 
-The table below gives the figures that the covering runs have printed so
-far. All are from the schematic. A run that has not printed its figure is
-named as such, and its row stays in the pending list.
+The table below gives the figures that the covering runs have printed. All
+are from the schematic, and from the CI run of commit 4177a08 unless the
+entry names another run.
 
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| Finding | Run                                           | Figure                                                           |
-+=========+===============================================+==================================================================+
-| R1, R9  | pattern bench, race_gap and race_precharge    | 10.0 us gap and at least 2.5 ns precharge margin at tt, fast, sf |
-|         |                                               | and fs; not measured at slow, where the run stops at 170 us      |
-|         |                                               | (design notes 4.11)                                              |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R2      | access bench at slow                          | 0.56 us for the read of 0x0000; the run stops at 150 us, before  |
-|         |                                               | the read of 0xFFFF; 25 ns at tt and 16 ns at fast                |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R3      | timed two-cycle run at tt (d_cosim form)      | 3,192 time points, 11,000 Newton iterations and 526 s for seven  |
-|         |                                               | cycles; a pattern run of 30 cycles takes over 40 minutes with    |
-|         |                                               | eight runs sharing the machine                                   |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R4      | energy bench at tt                            | 3.15 pJ (0.37 pJ VDDA, 1.78 pJ VDDP periphery, 1.00 pJ sequencer)|
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R5      | read1 bench at fast, 20 samples               | 333.1 mV minimum                                                 |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R6      | snm bench at 0.5 V, 30 samples                | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf, fs|
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R7      | vgnd bench at slow, 30 samples; hold bench    | 8.0 to 12.2 mV drop; 1.75 nA hold current at tt                  |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R8      | powerup bench at tt                           | 0.030 uA of VDDP current with VDDA absent; shifter outputs at    |
-|         |                                               | 0.04 uV once settled, 285 mV peak during the first VDDP ramp     |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R10     | pattern bench, wake_readback                  | 0 wrong bits at tt, fast, sf and fs; not measured at slow (R1)   |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R11     | none                                          | open                                                             |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
-| R12     | hold bench at tt, retention entered by one    | 1.75 nA from VDDA, 17.3 nA from VDDP                             |
-|         | edge with MEN low after a read                |                                                                  |
-+---------+-----------------------------------------------+------------------------------------------------------------------+
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| Finding | Run                                          | Figure                                                          |
++=========+==============================================+=================================================================+
+| R1, R9  | pattern bench, race_gap and race_precharge   | 10.0 us gap at every corner; precharge margin 2.5 ns at sf and  |
+|         |                                              | 2.6 to 2.8 ns elsewhere                                         |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R2      | access bench at slow                         | 0.524 us for the read of 0x0000, 0 wrong bits of 48; 25 ns at   |
+|         |                                              | tt and 16 ns at fast                                            |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R3      | the URBAL run table                          | every bench's CPU time, time points and Newton iterations in    |
+|         |                                              | the CI run; about 1,000 time points a clock edge                |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R4      | energy bench at tt                           | 3.01 pJ (0.37 pJ VDDA, 1.65 pJ VDDP periphery, 1.00 pJ          |
+|         |                                              | sequencer)                                                      |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R5      | read1 bench at fast, 20 samples              | 333.1 mV minimum                                                |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R6      | snm bench at 0.5 V, 30 samples               | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf,  |
+|         |                                              | fs                                                              |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R7      | vgnd bench at slow, 30 samples; hold bench   | 8.0 to 12.2 mV drop (earlier vgnd run); 1.75 nA hold current at |
+|         |                                              | tt, 181 nA at fast                                              |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R8      | powerup bench at tt                          | 0.030 uA of VDDP current with VDDA absent; shifter outputs at   |
+|         |                                              | 0.04 uV once settled, 241 mV peak during the first VDDP ramp    |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R10     | pattern bench, wake_readback                 | 0 wrong bits of 64 at every corner                              |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R11     | none                                         | open                                                            |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R12     | hold bench at tt, retention entered by one   | 1.75 nA from VDDA, 17.3 nA from VDDP                            |
+|         | edge with MEN low after a read               |                                                                 |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R15     | pattern bench; pattern run with the read     | 0 wrong bits of 128 at every corner; 64 wrong bits of 128 with  |
+|         | decoder's address pins swapped, tt           | the pins swapped                                                |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R20     | shifter_rest bench; pattern and access at    | mirror node at most 0.24 mV below VDDP (0 mV at slow), output   |
+|         | slow                                         | at least 99.99 % of VDDP; pattern 0 wrong bits and access 0.524 |
+|         |                                              | us at slow                                                      |
++---------+----------------------------------------------+-----------------------------------------------------------------+

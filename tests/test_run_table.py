@@ -75,3 +75,13 @@ def test_garbled_number_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert table(tmp_path).returncode == 1
+
+
+def test_document_names_its_run(tmp_path):
+    place(tmp_path, "pattern", "tt", "pattern_tt.log")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--run", "a test run",
+                             "--wall", "600"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "from the logs of a test run." in result.stdout
+    assert "47 CPU minutes in all" in result.stdout
+    assert "10 minutes of wall time" in result.stdout

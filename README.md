@@ -42,7 +42,47 @@ Blocks marked (g) run from the gated rails. Each block is one SPICE
 subcircuit in spice/, and the sequencer is rtl/urbal_seq.sv, synthesised onto
 sg13g2_stdcell.
 
-## 2. Interface
+## 2. Results
+
+The table below gives the figure of each row of the specification. "CI run"
+is a whole run of .ci/run on a clean clone of commit 4177a08, with an empty
+HOME, on an 8-core machine. Every figure comes from the schematic,
+because the core is not drawn yet. The whole-macro benches run the sequencer
+as XSPICE digital primitives built from the synthesised netlist (the design
+notes, section 4, say why), with kit buffers as transistors at its outputs.
+
+| Row | Limit | Corner | Figure | Run |
+|-----|-------|--------|--------|-----|
+| pattern, wrong bits of 128 | 0 | all five | 0 at every corner | pattern bench, CI run |
+| all_words, wrong bits of 256 | 0 | tt | 0 | all_words bench, CI run |
+| access | 5 us max | slow | 0.524 us, the read of 0x0000 (25 ns at tt, 16 ns at fast) | access bench, CI run |
+| column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow | access bench, CI run |
+| hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | snm bench, CI run |
+| read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
+| hold_current | 30 nA max | tt | 1.75 nA (VDDP 17.3 nA) | hold bench, CI run |
+| read_energy | 3 pJ max | tt | 3.01 pJ, missed (0.37 pJ VDDA, 1.65 pJ VDDP periphery, 1.00 pJ sequencer) | energy bench, CI run |
+| hold_current_fast (stretch) | 150 nA max | fast | 181 nA, missed (VDDP 927 nA) | hold bench, CI run |
+| retention_dip (stretch) | 0 bits | tt | 0, met (VDDA down to 300 mV) | retention bench, CI run |
+| model_agreement, logic and flow rows | | | not built | |
+
+The project's own rows guard the design review. They are listed in the
+table below.
+
+| Row | Limit | Corner | Figure | Run |
+|-----|-------|--------|--------|-----|
+| race_gap, word line down to the next decoder input or bitline move | 2 us min | all five | 10.0 us at every corner | pattern bench, CI run |
+| race_precharge, precharge on after the read word line is down | 0 ns min | all five | 2.5 ns at sf, 2.6 to 2.8 ns elsewhere | pattern bench, CI run |
+| wake_readback, wrong bits after sleep and wake | 0 | all five | 0 at every corner | pattern bench, CI run |
+| powerup_vddp_current, VDDP current with VDDA absent | 1 uA max | tt | 0.030 uA | powerup bench, CI run |
+| powerup_shifter, settled shifter output | 100 mV max | tt | 0.04 uV (241 mV peak during the first VDDP ramp) | powerup bench, CI run |
+| shifter_rest_high, shifter output after an unrelated VDDP edge | 90 % of VDDP min | all five | at least 99.99 % at every corner | shifter_rest bench, CI run |
+| shifter_rest_mirror, mirror node below VDDP at rest | 10 mV max | all five | 0.24 mV at fast, at most 0.01 mV elsewhere | shifter_rest bench, CI run |
+
+The rows still open, with their reasons, are listed in signoff/pending, which
+CI prints. The CPU time, time points and Newton iterations of every bench are
+in the URBAL run table (doc/run_table.rst).
+
+## 3. Interface
 
 Every signal port is at VDDP levels, and inputs are sampled on the rising
 edge of CLK. The ports are listed below.
@@ -67,42 +107,6 @@ enter retention, MEN is lowered and CLK must give exactly one more rising
 edge, then return low before it stops, so that the sequencer samples MEN low.
 The word-line and shifter clamps are released half a cycle after the headers
 turn on, and the first access is allowed one cycle after MEN rises.
-
-## 3. Results
-
-The table below gives the figure of each row of the specification as the
-last `signoff sim` run of its bench printed it. Every figure comes from the
-schematic, because the core is not drawn yet. The whole-macro benches run the
-sequencer as XSPICE digital primitives built from the synthesised netlist
-(the design notes, section 4, say why), with kit buffers as transistors at
-its outputs.
-
-| Row | Limit | Corner | Figure | Run |
-|-----|-------|--------|--------|-----|
-| pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; not measured at slow (ngspice stops, design notes 4.11) | pattern bench, CI run |
-| all_words, wrong bits of 256 | 0 | tt | no figure yet: the CI run stopped it at its then 60-minute limit (now 100) | all_words bench |
-| access | 5 us max | slow | 0.56 us for the read of 0x0000; the run stops before the read of 0xFFFF (25 ns at tt, 16 ns at fast) | access bench, CI run |
-| column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow from the same stopped run | access bench, CI run |
-| hold_snm, min of 30 samples | 60 mV min | tt, slow, fast, sf, fs at 0.5 V | 188.3, 182.8, 176.3, 160.2, 176.1 mV | snm bench, CI run |
-| read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
-| hold_current | 30 nA max | tt | 1.75 nA (VDDP 17.3 nA) | hold bench, signoff sim at tt |
-| read_energy | 3 pJ max | tt | 3.15 pJ (missed) | energy bench, CI run |
-| hold_current_fast (stretch) | 150 nA max | fast | not run yet; the array alone draws 198 nA | scratch array run |
-| retention_dip (stretch) | 0 bits | tt | not run yet | retention bench |
-| model_agreement, logic and flow rows | | | not built | |
-
-The project's own rows guard the design review. The power-up bench at tt
-gave 0.030 uA of VDDP current with VDDA absent (limit 1 uA) and shifter
-outputs of 0.04 uV once the first supply had settled (limit 100 mV), with a
-285 mV peak during the first VDDP ramp (signoff sim at tt). The race gap,
-the precharge margin and the read-back after sleep come from the pattern
-bench at every corner. At tt, fast, sf and fs the gap was 10.0 us (limit 2 us),
-the precharge returned at least 2.5 ns after the read word line fell (limit
-0 ns), and the four words read back after sleep with 0 wrong bits (pattern
-bench, CI run).
-
-The rows still open, with their reasons, are listed in signoff/pending, which
-CI prints.
 
 ## 4. Use
 
@@ -134,7 +138,7 @@ The repository is laid out as follows.
 | spice/ | one hand-written subcircuit per block, and the macro |
 | rtl/ | the access sequencer |
 | bench/ | ngspice decks, one per row and per block; bench/stimulus/ is generated by scripts/stimulus.py |
-| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script |
+| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, run table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests with their cases, and the sequencer test |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the run table |
