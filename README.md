@@ -46,7 +46,11 @@ sg13g2_stdcell.
 
 The table below gives the figure of each row of the specification. "CI run"
 is a whole run of .ci/run on a clean clone of commit 4177a08, with an empty
-HOME, on an 8-core machine. Every figure comes from the schematic,
+HOME, on an 8-core machine. That run ended in SIGNOFF FAIL on two faults of
+the sign-off configuration, both corrected since: the shifter_rest bench did
+not declare that its mirror drop is printed in mV, and five pending rows
+named extracted items that the configuration no longer reports. No figure
+below depends on either. Every figure comes from the schematic,
 because the core is not drawn yet. The whole-macro benches run the sequencer
 as XSPICE digital primitives built from the synthesised netlist (the design
 notes, section 4, say why), with kit buffers as transistors at its outputs.
