@@ -50,7 +50,9 @@ HOME, on an 8-core machine. That run ended in SIGNOFF FAIL on two faults of
 the sign-off configuration, both corrected since: the shifter_rest bench did
 not declare that its mirror drop is printed in mV, and five pending rows
 named extracted items that the configuration no longer reports. No figure
-below depends on either. Every figure comes from the schematic,
+below depends on either. A second clean-clone run, of commit 8ae9867, ended
+in SIGNOFF OPEN (every failing row on the pending list) after 55 minutes.
+Every figure comes from the schematic,
 because the core is not drawn yet. The whole-macro benches run the sequencer
 as XSPICE digital primitives built from the synthesised netlist (the design
 notes, section 4, say why), with kit buffers as transistors at its outputs.
