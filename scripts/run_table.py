@@ -66,6 +66,10 @@ def collect(root):
     return table, sorted(without)
 
 
+def total_cpu_s(table):
+    return sum(row["cpu_s"] for row in table.values())
+
+
 def corner_key(corner):
     return (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER), corner)
 
@@ -77,8 +81,7 @@ def render(table, without):
         row = table[(bench, corner)]
         rows.append((bench, corner, f"{row['runs']}", f"{row['cpu_s']:.0f}",
                      f"{row['points']:.0f}", f"{row['iterations']:.0f}"))
-    total = sum(row["cpu_s"] for row in table.values())
-    rows.append(("total", "", "", f"{total:.0f}", "", ""))
+    rows.append(("total", "", "", f"{total_cpu_s(table):.0f}", "", ""))
     widths = [max(len(cells[index]) for cells in [header] + rows) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -90,7 +93,7 @@ def render(table, without):
 
 
 def document(table, without, run, wall_s):
-    total = sum(row["cpu_s"] for row in table.values())
+    total = total_cpu_s(table)
     title = "URBAL run table"
     lines = [
         "=" * len(title), title, "=" * len(title), "",
