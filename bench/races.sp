@@ -10,8 +10,9 @@
 
 * For each access followed by another, the gap runs from its word line
 * falling through 10 % of VDDP to the first decoder input (at VDDP/2) or
-* bitline (at VDDA/2) crossing. A pair in which nothing moves, or a word
-* line that never falls, fails the figure.
+* bitline (at VDDA/2) crossing after the access's falling clock edge. A move
+* before the word line has fallen gives a negative gap. A pair in which
+* nothing moves, or a word line that never falls, gives -1000.
 
 let half = v(vddp)[0] / 2
 let low = v(vddp)[0] / 10
@@ -23,36 +24,38 @@ while k < naccess - 1
   let edge = access_edge$&k
   let kind = access_kind$&k
   let row = access_addr$&k
+  let tclk = -1
+  meas tran tclk when v(clk)=$&half td=$&edge fall=1
   let tfall = -1
   if kind = 1
     meas tran tfall when v(xmacro.wwl$&row)=$&low td=$&edge fall=1
   else
     meas tran tfall when v(xmacro.rwl$&row)=$&low td=$&edge fall=1
   end
-  if tfall < edge
-    let gap_us = -1
+  if tfall < edge | tclk < edge
+    let gap_us = -1e3
   else
     let first = 1
     let i = 0
     while i < 4
       let tmove = 1
-      meas tran tmove when v(xmacro.aq$&i)=$&half td=$&tfall cross=1
+      meas tran tmove when v(xmacro.aq$&i)=$&half td=$&tclk cross=1
       let first = min(first, tmove)
       let i = i + 1
     end
     let c = 0
     while c < 16
       let tmove = 1
-      meas tran tmove when v(xmacro.bl$&c)=$&trip td=$&tfall cross=1
+      meas tran tmove when v(xmacro.bl$&c)=$&trip td=$&tclk cross=1
       let first = min(first, tmove)
       let c = c + 1
     end
     if first = 1
-      let gap_us = -1
+      let gap_us = -1e3
     else
       let gap_us = min(gap_us, (first - tfall) * 1e6)
     end
-    if kind = 2
+  if kind = 2
       let ton = -1
       meas tran ton when v(xmacro.pch_buf)=$&half td=$&edge fall=1
       let pch_margin_ns = min(pch_margin_ns, (ton - tfall) * 1e9)
