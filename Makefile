@@ -9,7 +9,7 @@ CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 SEQ       := build/seq
 
-.PHONY: all seq stimulus test test-python test-seq signoff pattern run-table clean
+.PHONY: all seq stimulus test test-python test-seq signoff pattern crossings run-table clean
 
 all: seq stimulus
 
@@ -93,6 +93,20 @@ signoff: seq
 
 pattern: seq
 	signoff sim signoff/urbal.toml pattern --corner tt
+
+# Supply crossings, outside CI
+# The array supply at one end of its range with the periphery supply at the
+# other, at each process skew. Each run leaves its table in build/crossings.
+CROSS_BENCHES := pattern access
+CROSS_SKEWS   := tt slow fast sf fs
+
+crossings: seq
+	for skew in $(CROSS_SKEWS); do \
+	  signoff sim signoff/urbal.toml $(CROSS_BENCHES) --corner $$skew -j 2 \
+	    --at vdd=0.5 --at vddp=1.32 --at temp=85 --out build/crossings/$$skew-low-hot; \
+	  signoff sim signoff/urbal.toml $(CROSS_BENCHES) --corner $$skew -j 2 \
+	    --at vdd=0.7 --at vddp=1.08 --at temp=-20 --out build/crossings/$$skew-high-cold; \
+	done
 
 # The run table from the logs of the last signoff run; RUN names that run
 # and WALL gives its wall time in seconds.

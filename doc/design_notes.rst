@@ -251,3 +251,17 @@ its address pins as aq2 aq3 aq0 aq1 printed 64 wrong bits of 128 (32 of the
 64 after sleep), a race gap of -1 (the read word line of the addressed row
 never fell) and a negative precharge margin, so the row fails (signoff sim
 at tt, outside CI). The same run on the macro as built gives 0 wrong bits.
+
+4.14 Worst-cell read bench with a longer step
+---------------------------------------------
+The read_worst bench reads all 256 cells of the core, one row each 2 us,
+for 32.5 us. With the step bounded at 5 ns it took 9,840 time points,
+31,565 iterations and 820 CPU seconds at slow without mismatch, and gave
+0.498 us for the slowest cell. About 6,500 of those points come from the
+bound alone, so it was raised. At 100 ns the run stopped with a time step
+too small at 6.95 us (node pch_b), and at 20 ns at 22.96 us (node wwl0),
+both in the middle of a read while no source moved. At 50 ns it ran through
+in 691 CPU seconds but gave 0.455 us, 9 % below the 5 ns figure, which is
+too coarse for a figure held against a limit. The cause of the two stops
+and of the shift was not isolated. The bench keeps the 5 ns bound, and its row
+takes one mismatch sample, which is one macro with 256 cells.
