@@ -9,7 +9,7 @@ CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 SEQ       := build/seq
 
-.PHONY: all seq stimulus test test-python test-seq signoff pattern run-table clean
+.PHONY: all seq stimulus layout rules test test-python test-seq signoff pattern run-table clean
 
 all: seq stimulus
 
@@ -65,6 +65,23 @@ stimulus: $(STIMULI)
 
 bench/stimulus/%.sp: scripts/stimulus.py
 	$(PYTHON) scripts/stimulus.py $* --period $(PERIOD_$*) --out $@
+
+# ----------------------------------------------------------------------------
+# Core layout and the kit rules the sign-off deck leaves out
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= $(PYTHON)
+CORE_GDS     := build/layout/urbal_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/urbal_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) URBAL_GDS=$@ klayout -zz -r layout/urbal_core.py
+
+rules: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS)
 
 # ----------------------------------------------------------------------------
 # Tests
