@@ -9,9 +9,9 @@ CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 SEQ       := build/seq
 
-.PHONY: all seq stimulus layout rules test test-python test-seq signoff pattern run-table clean
+.PHONY: all seq stimulus layout rules picture test test-python test-seq signoff pattern run-table clean
 
-all: seq stimulus
+all: seq stimulus layout
 
 # ----------------------------------------------------------------------------
 # Sequencer: synthesis, SPICE netlist, d_cosim and XSPICE forms
@@ -82,6 +82,11 @@ $(CORE_GDS): layout/urbal_core.py
 
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS)
+
+picture: doc/urbal_core.png
+
+doc/urbal_core.png: $(CORE_GDS) scripts/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) URBAL_GDS=$< URBAL_PNG=$@ klayout -zz -r scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -2,11 +2,7 @@
 # ----------------------------------------------------------------------------
 # layout_rules.py  latch-up distance and wide-metal spacing on a GDS
 # ----------------------------------------------------------------------------
-"""Measure LU.b and the wide-metal spacings (M1.e to M5.f, TM2.bR) on a GDS.
-
-Prints one line per rule with its worst figure and PASS or FAIL, and exits
-non-zero when any rule fails or the layout can't be read.
-"""
+"""Measure LU.b and the wide-metal spacings (M1.e to M5.f, TM2.bR) on a GDS."""
 
 import argparse
 import math
