@@ -394,8 +394,8 @@ CLS15 ls15 0 5f $ wire estimate 25 um
 + v(xcore.xarray.xc15_15.q)=0 v(xcore.xarray.xc15_15.qb)={vdd}
 
 .control
-save v(rwl0) v(xcore.rbl0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7) v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
-tran 1n 1.5u
+save v(vdda) v(vddp) v(rwl0) v(xcore.rbl0) v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6) v(so7) v(so8) v(so9) v(so10) v(so11) v(so12) v(so13) v(so14) v(so15)
+tran 2n 1.5u
 rusage totiter traniter tranpoints trantime
 let half_p = v(vddp)[0]/2
 let half_a = v(vdda)[0]/2
