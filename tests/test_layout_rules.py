@@ -19,6 +19,9 @@ PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -128,6 +131,12 @@ def test_latchup_without_contact_is_no_tie(tmp_path):
     ("M2.e", METAL2, 0.50, 0.22, 2.0),
     ("M1.f", METAL1, 12.0, 0.50, 12.0),
     ("M2.f", METAL2, 12.0, 0.45, 12.0),
+    ("M3.e", METAL3, 0.40, 0.23, 1.5),
+    ("M3.f", METAL3, 11.0, 0.40, 11.0),
+    ("M4.e", METAL4, 0.45, 0.22, 3.0),
+    ("M4.f", METAL4, 10.5, 0.55, 10.5),
+    ("M5.e", METAL5, 0.60, 0.215, 1.2),
+    ("M5.f", METAL5, 15.0, 0.30, 20.0),
     ("TM2.bR", TOPMETAL2, 6.0, 4.0, 60.0),
 ])
 def test_wide_space_too_close(tmp_path, rule, layer, width, space, run_um):
