@@ -15,80 +15,80 @@ VSLP sleep 0 0
 * Word 0 is written from 20 to 220 ns, precharge is released at 300 ns
 * and word 0 is read from 320 ns.
 VWWL0 wwl0_drive 0 pwl(0 0 20n 0 22n {vddp} 220n {vddp} 222n 0)
-RWWL0 wwl0_drive wwl0 1k
+RWWL0 wwl0_drive wwl0 1k $ driver output resistance
 VPCH pch_drive 0 pwl(0 0 300n 0 302n {vddp})
-RPCH pch_drive pch_b 1k
+RPCH pch_drive pch_b 1k $ driver output resistance
 VRWL0 rwl0_drive 0 pwl(0 0 320n 0 322n {vddp})
-RRWL0 rwl0_drive rwl0 1k
+RRWL0 rwl0_drive rwl0 1k $ driver output resistance
 VWLOW wl_low 0 0
-RWWL1 wl_low wwl1 1k
-RWWL2 wl_low wwl2 1k
-RWWL3 wl_low wwl3 1k
-RWWL4 wl_low wwl4 1k
-RWWL5 wl_low wwl5 1k
-RWWL6 wl_low wwl6 1k
-RWWL7 wl_low wwl7 1k
-RWWL8 wl_low wwl8 1k
-RWWL9 wl_low wwl9 1k
-RWWL10 wl_low wwl10 1k
-RWWL11 wl_low wwl11 1k
-RWWL12 wl_low wwl12 1k
-RWWL13 wl_low wwl13 1k
-RWWL14 wl_low wwl14 1k
-RWWL15 wl_low wwl15 1k
-RRWL1 wl_low rwl1 1k
-RRWL2 wl_low rwl2 1k
-RRWL3 wl_low rwl3 1k
-RRWL4 wl_low rwl4 1k
-RRWL5 wl_low rwl5 1k
-RRWL6 wl_low rwl6 1k
-RRWL7 wl_low rwl7 1k
-RRWL8 wl_low rwl8 1k
-RRWL9 wl_low rwl9 1k
-RRWL10 wl_low rwl10 1k
-RRWL11 wl_low rwl11 1k
-RRWL12 wl_low rwl12 1k
-RRWL13 wl_low rwl13 1k
-RRWL14 wl_low rwl14 1k
-RRWL15 wl_low rwl15 1k
+RWWL1 wl_low wwl1 1k $ driver output resistance
+RWWL2 wl_low wwl2 1k $ driver output resistance
+RWWL3 wl_low wwl3 1k $ driver output resistance
+RWWL4 wl_low wwl4 1k $ driver output resistance
+RWWL5 wl_low wwl5 1k $ driver output resistance
+RWWL6 wl_low wwl6 1k $ driver output resistance
+RWWL7 wl_low wwl7 1k $ driver output resistance
+RWWL8 wl_low wwl8 1k $ driver output resistance
+RWWL9 wl_low wwl9 1k $ driver output resistance
+RWWL10 wl_low wwl10 1k $ driver output resistance
+RWWL11 wl_low wwl11 1k $ driver output resistance
+RWWL12 wl_low wwl12 1k $ driver output resistance
+RWWL13 wl_low wwl13 1k $ driver output resistance
+RWWL14 wl_low wwl14 1k $ driver output resistance
+RWWL15 wl_low wwl15 1k $ driver output resistance
+RRWL1 wl_low rwl1 1k $ driver output resistance
+RRWL2 wl_low rwl2 1k $ driver output resistance
+RRWL3 wl_low rwl3 1k $ driver output resistance
+RRWL4 wl_low rwl4 1k $ driver output resistance
+RRWL5 wl_low rwl5 1k $ driver output resistance
+RRWL6 wl_low rwl6 1k $ driver output resistance
+RRWL7 wl_low rwl7 1k $ driver output resistance
+RRWL8 wl_low rwl8 1k $ driver output resistance
+RRWL9 wl_low rwl9 1k $ driver output resistance
+RRWL10 wl_low rwl10 1k $ driver output resistance
+RRWL11 wl_low rwl11 1k $ driver output resistance
+RRWL12 wl_low rwl12 1k $ driver output resistance
+RRWL13 wl_low rwl13 1k $ driver output resistance
+RRWL14 wl_low rwl14 1k $ driver output resistance
+RRWL15 wl_low rwl15 1k $ driver output resistance
 
 * ----------------------------------------------------------------------------
 * Write bitlines, 0x0000
 * ----------------------------------------------------------------------------
 VBL  bl_drive  0 0
 VBLB blb_drive 0 {vdd}
-RBL0 bl_drive bl0 1k
-RBL1 bl_drive bl1 1k
-RBL2 bl_drive bl2 1k
-RBL3 bl_drive bl3 1k
-RBL4 bl_drive bl4 1k
-RBL5 bl_drive bl5 1k
-RBL6 bl_drive bl6 1k
-RBL7 bl_drive bl7 1k
-RBL8 bl_drive bl8 1k
-RBL9 bl_drive bl9 1k
-RBL10 bl_drive bl10 1k
-RBL11 bl_drive bl11 1k
-RBL12 bl_drive bl12 1k
-RBL13 bl_drive bl13 1k
-RBL14 bl_drive bl14 1k
-RBL15 bl_drive bl15 1k
-RBLB0 blb_drive blb0 1k
-RBLB1 blb_drive blb1 1k
-RBLB2 blb_drive blb2 1k
-RBLB3 blb_drive blb3 1k
-RBLB4 blb_drive blb4 1k
-RBLB5 blb_drive blb5 1k
-RBLB6 blb_drive blb6 1k
-RBLB7 blb_drive blb7 1k
-RBLB8 blb_drive blb8 1k
-RBLB9 blb_drive blb9 1k
-RBLB10 blb_drive blb10 1k
-RBLB11 blb_drive blb11 1k
-RBLB12 blb_drive blb12 1k
-RBLB13 blb_drive blb13 1k
-RBLB14 blb_drive blb14 1k
-RBLB15 blb_drive blb15 1k
+RBL0 bl_drive bl0 1k $ driver output resistance
+RBL1 bl_drive bl1 1k $ driver output resistance
+RBL2 bl_drive bl2 1k $ driver output resistance
+RBL3 bl_drive bl3 1k $ driver output resistance
+RBL4 bl_drive bl4 1k $ driver output resistance
+RBL5 bl_drive bl5 1k $ driver output resistance
+RBL6 bl_drive bl6 1k $ driver output resistance
+RBL7 bl_drive bl7 1k $ driver output resistance
+RBL8 bl_drive bl8 1k $ driver output resistance
+RBL9 bl_drive bl9 1k $ driver output resistance
+RBL10 bl_drive bl10 1k $ driver output resistance
+RBL11 bl_drive bl11 1k $ driver output resistance
+RBL12 bl_drive bl12 1k $ driver output resistance
+RBL13 bl_drive bl13 1k $ driver output resistance
+RBL14 bl_drive bl14 1k $ driver output resistance
+RBL15 bl_drive bl15 1k $ driver output resistance
+RBLB0 blb_drive blb0 1k $ driver output resistance
+RBLB1 blb_drive blb1 1k $ driver output resistance
+RBLB2 blb_drive blb2 1k $ driver output resistance
+RBLB3 blb_drive blb3 1k $ driver output resistance
+RBLB4 blb_drive blb4 1k $ driver output resistance
+RBLB5 blb_drive blb5 1k $ driver output resistance
+RBLB6 blb_drive blb6 1k $ driver output resistance
+RBLB7 blb_drive blb7 1k $ driver output resistance
+RBLB8 blb_drive blb8 1k $ driver output resistance
+RBLB9 blb_drive blb9 1k $ driver output resistance
+RBLB10 blb_drive blb10 1k $ driver output resistance
+RBLB11 blb_drive blb11 1k $ driver output resistance
+RBLB12 blb_drive blb12 1k $ driver output resistance
+RBLB13 blb_drive blb13 1k $ driver output resistance
+RBLB14 blb_drive blb14 1k $ driver output resistance
+RBLB15 blb_drive blb15 1k $ driver output resistance
 
 * ----------------------------------------------------------------------------
 * Core with its sense loads
