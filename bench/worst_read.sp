@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
-* worst_read.sp  slowest and fastest cell read over the core
+* worst_read.sp  slowest and fastest cell read
 * ----------------------------------------------------------------------------
-* Included after a bench's own .control section has run the transient. Row r
-* is read once by rwl<r>, and ls<c> is column c's shifter output. The delay
-* runs from the read word line rising through VDDP/2 to the shifter output
-* rising through VDDP/2 while that word line is still high. A row whose word
-* line never rises, or a column that never trips inside the window, gives
-* 1000 us.
+* Included after a bench's own .control section has run the transient, which
+* sets nrows and ncols. Row r is read once by rwl<r>, and ls<c> is column c's
+* shifter output. The delay runs from the read word line rising through
+* VDDP/2 to the shifter output rising through VDDP/2 while that word line is
+* still high. A row whose word line never rises, or a column that never trips
+* inside the window, gives 1000 us.
 
 .control
 let half = v(vddp)[0] / 2
@@ -21,7 +21,7 @@ while r < nrows
   meas tran t_on when v(rwl$&r)=$&half rise=1
   meas tran t_off when v(rwl$&r)=$&half fall=1
   let c = 0
-  while c < 16
+  while c < ncols
     let delay = 1e3
     if t_on > 0 & t_off > t_on
       let t_ls = -1

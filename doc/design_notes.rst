@@ -252,16 +252,25 @@ its address pins as aq2 aq3 aq0 aq1 printed 64 wrong bits of 128 (32 of the
 never fell) and a negative precharge margin, so the row fails (signoff sim
 at tt, outside CI). The same run on the macro as built gives 0 wrong bits.
 
-4.14 Worst-cell read bench with a longer step
----------------------------------------------
-The read_worst bench reads all 256 cells of the core, one row each 2 us,
-for 32.5 us. With the step bounded at 5 ns it took 9,840 time points,
-31,565 iterations and 820 CPU seconds at slow without mismatch, and gave
-0.498 us for the slowest cell. About 6,500 of those points come from the
-bound alone, so it was raised. At 100 ns the run stopped with a time step
-too small at 6.95 us (node pch_b), and at 20 ns at 22.96 us (node wwl0),
-both in the middle of a read while no source moved. At 50 ns it ran through
-in 691 CPU seconds but gave 0.455 us, 9 % below the 5 ns figure, which is
-too coarse for a figure held against a limit. The cause of the two stops
-and of the shift was not isolated. The bench keeps the 5 ns bound, and its row
-takes one mismatch sample, which is one macro with 256 cells.
+4.14 Worst-cell read bench
+--------------------------
+The first worst-cell bench held the whole core and read all 256 cells of one
+mismatch draw, one row every 2 us, for 32.5 us. With the step bounded at
+5 ns it took 9,840 time points and 820 CPU seconds at slow without mismatch
+(0.498 us for the slowest cell). About 6,500 of those points come from the
+bound, so it was raised. At 100 ns the run stopped with a time step too
+small at 6.95 us (node pch_b), and at 20 ns at 22.96 us (node wwl0), both in
+the middle of a read while no source moved. At 50 ns it ran through but gave
+0.455 us, 9 % below the 5 ns figure. With mismatch one sample cost 891 CPU
+seconds, another failed its operating point until every cell got an initial
+state, and on the extracted core two samples of 128 cells each ran past the
+20-minute limit. The cause of the stops was not isolated.
+
+The bench now holds one column of 16 cells with its own precharge, sense
+and shifter, and stands in for the other 15 cells of each row by their
+word-line load (35 fF) and a 3.3 uA current into the row's VGND. Its 16
+samples read 256 cells. At a 20 ns bound sample 3 stopped at 24.92 us (node
+pch_b) and the others read about 5 % faster than at 5 ns, so the 5 ns bound
+stays, at about 46 CPU seconds a sample. A 0.3 us precharge between rows
+restored RBL to only 0.40 V in sample 2, so its shifter stayed high and the
+next read was not seen (1000 us printed). The precharge now lasts 1.0 us.

@@ -39,7 +39,7 @@ def deck(delays, drop=()):
             if delay is not None:
                 times += [ROW_ON[row] + delay, ROW_OFF[row] + 50e-9]
         sources[f"ls{column}"] = step(times)
-    lines = ["worst read measure test", ".csparam nrows=2"]
+    lines = ["worst read measure test", ".csparam nrows=2 ncols=16"]
     for index, (node, wave) in enumerate(sources.items()):
         if node not in drop:
             lines.append(f"V{index} {node} 0 {wave}")
