@@ -17,7 +17,7 @@ all: seq stimulus
 # Sequencer: synthesis, SPICE netlist, d_cosim and XSPICE forms
 # ----------------------------------------------------------------------------
 
-seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_xspice.sp $(SEQ)/urbal_seq_gates.sp $(SEQ)/urbal_seq.vvp
+seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_xspice.sp $(SEQ)/urbal_seq.vvp
 
 $(SEQ)/urbal_seq.json $(SEQ)/urbal_seq.v: rtl/urbal_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ)
@@ -28,11 +28,6 @@ $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v $(SEQ)/urb
 	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) \
 	  --spice $(SEQ)/urbal_seq.sp --cosim $(SEQ)/urbal_seq_cosim.sp --vvp $(SEQ)/urbal_seq.vvp \
 	  --pins $(SEQ)/urbal_seq_pins.v --xspice $(SEQ)/urbal_seq_xspice.sp
-
-# The transistor netlist under a second name, so that the energy bench can
-# hold it beside the XSPICE form.
-$(SEQ)/urbal_seq_gates.sp: $(SEQ)/urbal_seq.sp
-	sed 's/^\.subckt urbal_seq /.subckt urbal_seq_gates /' $< > $@
 
 # Functional cell models come from the Liberty file, because Icarus can't
 # read the specify blocks of the kit's own Verilog.

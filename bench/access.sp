@@ -3,7 +3,7 @@ URBAL access bench, read 0x0000 after 0xFFFF and back
 * access.sp  read access time and column match
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_xspice.sp
+.include build/seq/urbal_seq.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/access.sp
 

@@ -3,7 +3,7 @@ URBAL all-words bench, address-unique data in all 16 words
 * all_words.sp  whole-macro write and read-back of every word
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_xspice.sp
+.include build/seq/urbal_seq.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/all_words.sp
 

@@ -40,7 +40,7 @@ XBWW   wwl   sww vp 0 sg13g2_buf_4
 * Rail load: two decoders, two replicas and 34 word-line drivers as
 * transistors, each word line with 40 fF, and 400 um of rail wire.
 * No decoupling capacitor is added.
-XHP    sleep vp vpg urbal_header ng=8
+XHP    sleep vp vpg vp 0 urbal_header ng=16 l=0.50u
 CWPG   vpg   0  80f
 XDEC0  a0 a1 a2 a3 en d0wl0 d0wl1 d0wl2 d0wl3 d0wl4 d0wl5 d0wl6 d0wl7 d0wl8 d0wl9 d0wl10 d0wl11 d0wl12 d0wl13 d0wl14 d0wl15 vpg 0 urbal_decoder
 XREP0  start done0 vpg 0 urbal_replica
@@ -123,7 +123,7 @@ CROWS1 rows1 0 40f
 * NMOS of 0.3 um fingers. The write word line is held low in sleep and rises
 * 10 ns after D, as in a write access. A word line held high in sleep lets
 * the cells back-drive VDDAG through the driver PMOS.
-XHA    sleep va vag urbal_header ng=16
+XHA    sleep va vag vp 0 urbal_header ng=16
 XWD0   d bl0   blb0   vag 0 urbal_write_driver
 CBL0   bl0   0 16f
 CBLB0  blb0   0 16f
@@ -224,17 +224,17 @@ XJR15  blb15  0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 * ----------------------------------------------------------------------------
 * Off current, output held at ground
 * ----------------------------------------------------------------------------
-XOFP   vp vp ofp urbal_header ng=8
+XOFP   vp vp ofp vp 0 urbal_header ng=16 l=0.50u
 VOFP   ofp   0  0
-XOFA   vp va ofa urbal_header ng=16
+XOFA   vp va ofa vp 0 urbal_header ng=16
 VOFA   ofa   0  0
 
 * ----------------------------------------------------------------------------
 * On resistance
 * ----------------------------------------------------------------------------
-XRNP   0 vp rnp urbal_header ng=8
+XRNP   0 vp rnp vp 0 urbal_header ng=16 l=0.50u
 IRNP   rnp   0  1m
-XRNA   0 va rna urbal_header ng=16
+XRNA   0 va rna vp 0 urbal_header ng=16
 IRNA   rna   0  10u
 
 .ic v(vpg)=0 v(vag)=0 v(xc0.q)=0 v(xc1.q)=0 v(xc2.q)=0 v(xc3.q)=0
@@ -258,7 +258,7 @@ meas tran tpg when v(vpg)=p_ready rise=1
 meas tran tag when v(vag)=a_ready rise=1
 let t_wake_ns = (tpg - tsl)*1e9
 let t_wake_vddag_ns = (tag - tsl)*1e9
-meas tran ipeak min i(vp) from=15n to=60n
+meas tran ipeak min i(vp) from=15n to=290n
 let i_rush_ma = -ipeak*1e3
 
 * rail droop during a decoder access and a 16-column write

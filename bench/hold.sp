@@ -3,7 +3,7 @@ URBAL hold current bench, retention with the clock stopped
 * hold.sp  supply current in retention
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_xspice.sp
+.include build/seq/urbal_seq.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/hold.sp
 

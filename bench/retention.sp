@@ -3,7 +3,7 @@ URBAL retention bench, array supply dip to 0.3 V in sleep
 * retention.sp  stored pattern through a VDDA dip
 * ----------------------------------------------------------------------------
 
-.include build/seq/urbal_seq_xspice.sp
+.include build/seq/urbal_seq.sp
 .include spice/urbal_macro.sp
 .include bench/stimulus/retention.sp
 

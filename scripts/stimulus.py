@@ -8,9 +8,10 @@ The output is a SPICE include with one PWL source and one kit buffer per
 macro input, and .csparam lines that give the bench's .control section the
 sampling times and expected words (read_time<k>, read_word<k>, read_addr<k>,
 read_edge<k>, nreads, sim_end), every accepted access (access_edge<k>,
-access_kind<k>, access_addr<k>, naccess), and the window in which the clock is
-stopped (stop_start, stop_end), as .param for sources too. Inputs change 20 ns after a rising edge, as
-a system's flip-flops would drive them.
+access_kind<k>, access_addr<k>, naccess), every wake edge (wake_edge<k>,
+nwakes), and the window in which the clock is stopped (stop_start,
+stop_end), as .param for sources too. Inputs change 20 ns after a rising
+edge, as a system's flip-flops would drive them.
 """
 
 import argparse
@@ -20,6 +21,7 @@ from dataclasses import dataclass
 
 HOLD = 20e-9
 EDGE = 1e-9
+CORNER = 0.1e-9
 SIGNALS = ["clk", "rst_n", "men", "wen", "ren"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)]
 
 
@@ -46,8 +48,8 @@ def idle(men=1, clock=True):
 
 
 def wake():
-    # reset cycle, MEN low, then the ignored cycle in which MEN rises
-    return [idle(men=0), idle(men=0), idle()]
+    # the ignored cycle whose edge first samples MEN high
+    return [idle()]
 
 
 def sleep_and_stop(stopped):
@@ -79,24 +81,24 @@ def scenario(name):
         cycles += [read(addr) for addr in WORDS]
         cycles += checkerboard(1)
         cycles += sleep_and_stop(2)
-        cycles += [idle(men=0), idle()]
+        cycles += wake()
         cycles += [read(addr) for addr in WORDS]
     elif name == "all_words":
         cycles += [write(addr, address_unique(addr)) for addr in range(16)]
         cycles += [read(addr) for addr in range(16)]
-        cycles.append(idle())
-    elif name in ("access", "energy"):
-        cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1), idle()]
+    elif name == "access":
+        cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1)]
+    elif name == "energy":
+        cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2)]
     elif name == "hold":
-        cycles += checkerboard(0)
-        cycles += [read(0)]
+        cycles += [write(0, CHECKER), read(0)]
         cycles += sleep_and_stop(12)
     elif name == "retention":
-        cycles += checkerboard(0)
+        # first and last word, so that every column keeps a 0 and a 1
+        cycles += [write(0, CHECKER), write(15, CHECKER ^ 0xFFFF)]
         cycles += sleep_and_stop(6)
-        cycles += [idle(men=0), idle()]
-        cycles += [read(addr) for addr in WORDS]
-        cycles.append(idle())
+        cycles += wake()
+        cycles += [read(0), read(15)]
     else:
         raise SystemExit(f"stimulus: unknown scenario '{name}'")
     return cycles
@@ -108,6 +110,7 @@ def levels(cycles, period):
     memory = {}
     reads = []
     accesses = []
+    wakes = []
     stopped = []
     men_before = 0
 
@@ -139,6 +142,8 @@ def levels(cycles, period):
         set_level("clk", edge, 1)
         set_level("clk", edge + period / 2, 0)
 
+        if cycle.men and not men_before:
+            wakes.append(edge)
         accepted = cycle.men and men_before and index > 0
         men_before = cycle.men
         if not accepted:
@@ -154,13 +159,39 @@ def levels(cycles, period):
 
     end = period * (len(cycles) + 1)
     window = (stopped[0] - period / 2, stopped[-1] + period / 2) if stopped else (end, end)
-    return points, reads, accesses, end, window
+    return points, reads, accesses, wakes, end, window
 
 
-def pwl(trace, end):
-    level = {0: "0", 1: "{vddp}"}
-    values = [f"{time:.6g} {level[value]}" for time, value in trace]
-    values.append(f"{end:.6g} {level[trace[-1][1]]}")
+def clock_corners(trace):
+    """Add collinear corners every 0.1 ns along each clock edge."""
+    # Every corner is a breakpoint, so no step spans the edge and the
+    # sequencer's register behind it. A 0.4 ns step across the wake edge
+    # once ran Newton to NaN. Corners for 5 ns after each edge cost about
+    # 250 time points an edge, because ngspice restarts at a tenth of the
+    # corner spacing and first order after each one, and are left out now
+    # that the header gate turns the gated rail on over tens of ns.
+    dense = [trace[0]]
+    for (start, before), (stop, after) in zip(trace, trace[1:]):
+        if before != after:
+            steps = round((stop - start) / CORNER)
+            dense += [(start + k * CORNER, before + (after - before) * k / steps) for k in range(1, steps)]
+        dense.append((stop, after))
+    return dense
+
+
+def level(value):
+    if value in (0, 1):
+        return "0" if value == 0 else "{vddp}"
+    return f"{{{value:.3g}*vddp}}"
+
+
+def pwl(trace, end, dense=False):
+    # Times carry 12 digits, so that corners 0.1 ns apart stay distinct late
+    # in a long run.
+    if dense:
+        trace = clock_corners(trace)
+    values = [f"{time:.12g} {level(value)}" for time, value in trace]
+    values.append(f"{end:.12g} {level(trace[-1][1])}")
     return " ".join(values)
 
 
@@ -171,7 +202,7 @@ def main(argv):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    points, reads, accesses, end, window = levels(scenario(args.name), args.period)
+    points, reads, accesses, wakes, end, window = levels(scenario(args.name), args.period)
     lines = [
         "* " + "-" * 76,
         f"* {args.name}.sp  stimulus of the {args.name} bench",
@@ -194,6 +225,10 @@ def main(argv):
               f".csparam naccess={len(accesses)}"]
     for index, (edge, kind, addr) in enumerate(accesses):
         lines.append(f".csparam access_edge{index}={edge:.6g} access_kind{index}={kind} access_addr{index}={addr}")
+    lines += ["", "* Wake edges, each the first to sample MEN high",
+              f".csparam nwakes={len(wakes)}"]
+    for index, edge in enumerate(wakes):
+        lines.append(f".csparam wake_edge{index}={edge:.6g}")
     # A failed operating point would leave every cell balanced at mid-rail,
     # and 256 cells resolving together stall the transient. Power-up contents
     # come from a fixed seed instead.
@@ -208,7 +243,7 @@ def main(argv):
                 lines.append(f".ic v({cell}.q)={{vdd}} v({cell}.qb)=0")
     lines += ["", "* Inputs through kit buffers on the bench's VDDP (node vio)"]
     for signal in SIGNALS:
-        lines.append(f"Vsrc_{signal} src_{signal} 0 PWL({pwl(points[signal], end)})")
+        lines.append(f"Vsrc_{signal} src_{signal} 0 PWL({pwl(points[signal], end, dense=signal == 'clk')})")
         lines.append(f"Xdrv_{signal} {signal} src_{signal} vio 0 sg13g2_buf_2")
     lines.append("")
     with open(args.out, "w") as handle:

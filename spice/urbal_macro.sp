@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * urbal_macro.sp  URBAL 16 x 16 retention SRAM macro
 * ----------------------------------------------------------------------------
-* Children come from their own files. A bench includes one form of the
-* sequencer: build/seq/urbal_seq.sp (transistors) or build/seq/urbal_seq_cosim.sp
-* (d_cosim), both built by make seq.
+* Children come from their own files. A bench includes the sequencer as
+* transistors (build/seq/urbal_seq.sp, built by make seq), so the deck holds
+* no XSPICE device and ngspice keeps its own truncation tolerance.
 
 .subckt urbal_macro CLK RST_N MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDDA VDDP VSS
 
@@ -12,14 +12,14 @@
 * ----------------------------------------------------------------------------
 
 Xseq CLK RST_N MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ rep_done rwl_rep ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15
++ rep_done rwl_busy ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rep_start wr_en rd_en pch_b sleep clamp VDDP VSS urbal_seq
 
 * Drivers of the wide control nets
-* sleep drives both header gates, clamp the 33 word-line and 16 shifter
-* clamps, pch_b the 16 precharge gates along a 128 um wire.
-Xbuf_sleep sleep_buf sleep VDDP VSS sg13g2_buf_4
+* sleep drives both header gate drives, clamp the 33 word-line, 16 shifter,
+* replica and detector clamps, pch_b the 16 precharge gates along a 128 um wire.
+Xbuf_sleep sleep_buf sleep VDDP VSS sg13g2_buf_1
 Xbuf_clamp clamp_buf clamp VDDP VSS sg13g2_buf_8
 Xbuf_pch   pch_buf   pch_b VDDP VSS sg13g2_buf_4
 Xbuf_wr    wr_buf    wr_en VDDP VSS sg13g2_buf_2
@@ -29,8 +29,8 @@ Xbuf_rd    rd_buf    rd_en VDDP VSS sg13g2_buf_2
 * Headers
 * ----------------------------------------------------------------------------
 
-Xhead_p sleep_buf VDDP VDDPG urbal_header ng=8
-Xhead_a sleep_buf VDDA VDDAG urbal_header ng=16
+Xhead_p sleep_buf VDDP VDDPG VDDP VSS urbal_header ng=16 l=0.50u
+Xhead_a sleep_buf VDDA VDDAG VDDP VSS urbal_header ng=16 l=0.13u
 
 * ----------------------------------------------------------------------------
 * Decoders and replicas
@@ -39,6 +39,12 @@ Xhead_a sleep_buf VDDA VDDAG urbal_header ng=16
 Xdec_w aq0 aq1 aq2 aq3 wr_buf wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 VDDPG VSS urbal_decoder
 Xdec_r aq0 aq1 aq2 aq3 rd_buf rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 VDDPG VSS urbal_decoder
 Xrep rep_start rep_done VDDPG VSS urbal_replica
+
+* Replica done clamp
+* rep_done leaves VDDPG for the always-on sequencer, so it is held low in
+* sleep like rwl_rep and the shifter outputs. rep_start is low whenever
+* clamp is high, so the clamp never fights the replica.
+XMCdone rep_done clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only fights leakage
 
 * Replica read word line
 * A copy of the read row path with a row's gate load. Precharge returns
@@ -64,6 +70,9 @@ XMload14 VSS rwl_rep VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ read access gate of 
 XMload15 VSS rwl_rep VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ read access gate of a row
 XMload16 VSS rwl_rep VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ VGND driver gate
 Cload_rwl rwl_rep VSS 26f $ wire estimate, 128 um
+
+* Replica word-line detector, busy until rwl_rep is near ground
+Xrwl_det rwl_rep clamp_buf rwl_busy VDDPG VSS urbal_rwl_detect
 
 * ----------------------------------------------------------------------------
 * Word-line drivers
