@@ -29,8 +29,8 @@ Xbuf_rd    rd_buf    rd_en VDDP VSS sg13g2_buf_2
 * Headers
 * ----------------------------------------------------------------------------
 
-Xhead_p sleep_buf VDDP VDDPG VDDP VSS urbal_header ng=16 l=0.50u
-Xhead_a sleep_buf VDDA VDDAG VDDP VSS urbal_header ng=16 l=0.13u
+Xhead_p sleep_buf VDDP VDDPG VDDP VSS urbal_header ng=16 l=0.50u $ Vgs 0 V in sleep, long L for leakage
+Xhead_a sleep_buf VDDA VDDAG VDDP VSS urbal_header ng=16 l=0.13u $ gate above source in sleep, short L for drive
 
 * ----------------------------------------------------------------------------
 * Decoders and replicas
