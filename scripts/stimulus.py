@@ -162,14 +162,15 @@ def levels(cycles, period):
     return points, reads, accesses, wakes, end, window
 
 
-def clock_corners(trace):
-    """Add collinear corners every 0.1 ns along each clock edge."""
-    # Every corner is a breakpoint, so no step spans the edge and the
-    # sequencer's register behind it. A 0.4 ns step across the wake edge
-    # once ran Newton to NaN. Corners for 5 ns after each edge cost about
-    # 250 time points an edge, because ngspice restarts at a tenth of the
-    # corner spacing and first order after each one, and are left out now
-    # that the header gate turns the gated rail on over tens of ns.
+def edge_corners(trace):
+    """Add collinear corners every 0.1 ns along each input edge."""
+    # Every corner is a breakpoint, so no step spans an edge and the gates
+    # behind it. A 0.4 ns step across the wake edge once ran Newton to NaN,
+    # and at slow a plain input edge 20 ns after a write edge did the same.
+    # Corners for 5 ns after each clock edge cost about 250 time points an
+    # edge, because ngspice restarts at a tenth of the corner spacing and
+    # first order after each one, and are left out now that the header gate
+    # turns the gated rail on over tens of ns.
     dense = [trace[0]]
     for (start, before), (stop, after) in zip(trace, trace[1:]):
         if before != after:
@@ -185,11 +186,10 @@ def level(value):
     return f"{{{value:.3g}*vddp}}"
 
 
-def pwl(trace, end, dense=False):
+def pwl(trace, end):
     # Times carry 12 digits, so that corners 0.1 ns apart stay distinct late
     # in a long run.
-    if dense:
-        trace = clock_corners(trace)
+    trace = edge_corners(trace)
     values = [f"{time:.12g} {level(value)}" for time, value in trace]
     values.append(f"{end:.12g} {level(trace[-1][1])}")
     return " ".join(values)
@@ -243,7 +243,7 @@ def main(argv):
                 lines.append(f".ic v({cell}.q)={{vdd}} v({cell}.qb)=0")
     lines += ["", "* Inputs through kit buffers on the bench's VDDP (node vio)"]
     for signal in SIGNALS:
-        lines.append(f"Vsrc_{signal} src_{signal} 0 PWL({pwl(points[signal], end, dense=signal == 'clk')})")
+        lines.append(f"Vsrc_{signal} src_{signal} 0 PWL({pwl(points[signal], end)})")
         lines.append(f"Xdrv_{signal} {signal} src_{signal} vio 0 sg13g2_buf_2")
     lines.append("")
     with open(args.out, "w") as handle:
