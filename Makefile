@@ -8,10 +8,11 @@ LIBERTY   := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SP  := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 SEQ       := build/seq
+TOP       := build/top
 
-.PHONY: all seq stimulus test test-python test-seq signoff pattern run-table clean
+.PHONY: all seq macro-top stimulus test test-python test-seq signoff pattern run-table clean
 
-all: seq stimulus
+all: seq macro-top stimulus
 
 # ----------------------------------------------------------------------------
 # Sequencer: synthesis, SPICE netlist, d_cosim and XSPICE forms
@@ -46,6 +47,25 @@ $(SEQ)/timescale.v:
 
 $(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_seq.v $(SEQ)/sg13g2_cells.v
 	iverilog -g2012 -s urbal_seq_pins -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Macro as top-level blocks, for the energy count
+# ----------------------------------------------------------------------------
+# ngspice's .probe reaches the terminals of top-level instances only, so the
+# energy bench holds the macro's body at its own level, with VSS on ground,
+# and the stimulus with the instance prefix taken off its .ic lines.
+
+macro-top: $(TOP)/urbal_macro_top.sp $(TOP)/energy_stimulus.sp
+
+$(TOP)/urbal_macro_top.sp: spice/urbal_macro.sp
+	mkdir -p $(TOP)
+	awk '/^\.ends urbal_macro/ { body = 0 } \
+	     body && !(ports && /^\+/) { ports = 0; print } \
+	     /^\.subckt urbal_macro / { body = 1; ports = 1 }' $< | sed 's/\bVSS\b/0/g' > $@
+
+$(TOP)/energy_stimulus.sp: bench/stimulus/energy.sp
+	mkdir -p $(TOP)
+	sed 's/xmacro\.//g' $< > $@
 
 # ----------------------------------------------------------------------------
 # Bench stimulus, committed, remade from scripts/stimulus.py
@@ -88,7 +108,7 @@ test-seq: seq
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: seq
+signoff: seq macro-top
 	signoff run signoff/urbal.toml
 
 pattern: seq

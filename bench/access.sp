@@ -44,76 +44,23 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 
 .control
-save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.xcore.rbl0 xmacro.xcore.rbl1 xmacro.xcore.rbl2 xmacro.xcore.rbl3 xmacro.xcore.rbl4 xmacro.xcore.rbl5 xmacro.xcore.rbl6 xmacro.xcore.rbl7 xmacro.xcore.rbl8 xmacro.xcore.rbl9 xmacro.xcore.rbl10 xmacro.xcore.rbl11 xmacro.xcore.rbl12 xmacro.xcore.rbl13 xmacro.xcore.rbl14 xmacro.xcore.rbl15 vddp vdda
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.xcore.rbl0 xmacro.xcore.rbl1 xmacro.xcore.rbl2 xmacro.xcore.rbl3 xmacro.xcore.rbl4 xmacro.xcore.rbl5 xmacro.xcore.rbl6 xmacro.xcore.rbl7 xmacro.xcore.rbl8 xmacro.xcore.rbl9 xmacro.xcore.rbl10 xmacro.xcore.rbl11 xmacro.xcore.rbl12 xmacro.xcore.rbl13 xmacro.xcore.rbl14 xmacro.xcore.rbl15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15 vddp vdda
 tran 0.1u $&sim_end 0 0.1u
 rusage totiter traniter tranpoints trantime
 
 * ----------------------------------------------------------------------------
-* Access time of each read
+* Signals for the timing measures
 * ----------------------------------------------------------------------------
-* Reads: 1 gives 0xFFFF after reset, 2 gives 0x0000 after 0xFFFF, 3 gives
-* 0xFFFF after 0x0000. Each DOUT pin is timed from the edge that sampled REN
-* to its crossing of VDDP/2. A pin that never crosses fails the figure.
 
-let half = v(vddp)[0] / 2
-let k = 1
-while k < 3
-  let edge = read_edge$&k
-  let worst = 0
-  let b = 0
-  while b < 16
-    let tcross = -1
-    meas tran tcross when v(dout$&b)=$&half td=$&edge cross=1
-    if tcross < edge
-      let worst = 1
-    else
-      let worst = max(worst, tcross - edge)
-    end
-    let b = b + 1
-  end
-  if k = 1
-    let t_read0_us = worst * 1e6
-  else
-    let t_read1_us = worst * 1e6
-  end
-  let k = k + 1
-end
-let t_read_us = max(t_read0_us, t_read1_us)
-echo "t_read0_us = $&t_read0_us"
-echo "t_read1_us = $&t_read1_us"
-echo "t_read_us = $&t_read_us"
-
-* ----------------------------------------------------------------------------
-* Column match
-* ----------------------------------------------------------------------------
-* Read-0 bitline delay of each column, from the sampling edge to RBL at
-* VDDA/2, during the read of 0x0000.
-
-let trip = v(vdda)[0] / 2
-let edge = read_edge1
-let slowest = 0
-let fastest = 1
-let total = 0
+let row = read_addr1
+let rwl_sel = v(xmacro.rwl$&row)
 let c = 0
 while c < 16
-  let tcross = -1
-  meas tran tcross when v(xmacro.xcore.rbl$&c)=$&trip td=$&edge fall=1
-  if tcross < edge
-    let delay = 1
-  else
-    let delay = tcross - edge
-  end
-  let slowest = max(slowest, delay)
-  let fastest = min(fastest, delay)
-  let total = total + delay
+  let rbl$&c = v(xmacro.xcore.rbl$&c)
   let c = c + 1
 end
-let mean = total / 16
-let column_spread_pct = 100 * (slowest - fastest) / mean
-let t_bitline_ns = mean * 1e9
-echo "t_bitline_ns = $&t_bitline_ns"
-echo "column_spread_pct = $&column_spread_pct"
 .endc
 
+.include bench/read_timing.sp
 .include bench/readback.sp
 .end

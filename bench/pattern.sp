@@ -45,7 +45,7 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 
 .control
-save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.wwl0 xmacro.wwl1 xmacro.wwl2 xmacro.wwl3 xmacro.wwl4 xmacro.wwl5 xmacro.wwl6 xmacro.wwl7 xmacro.wwl8 xmacro.wwl9 xmacro.wwl10 xmacro.wwl11 xmacro.wwl12 xmacro.wwl13 xmacro.wwl14 xmacro.wwl15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15 xmacro.bl0 xmacro.bl1 xmacro.bl2 xmacro.bl3 xmacro.bl4 xmacro.bl5 xmacro.bl6 xmacro.bl7 xmacro.bl8 xmacro.bl9 xmacro.bl10 xmacro.bl11 xmacro.bl12 xmacro.bl13 xmacro.bl14 xmacro.bl15 xmacro.aq0 xmacro.aq1 xmacro.aq2 xmacro.aq3 xmacro.pch_buf vddp vdda
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.wwl0 xmacro.wwl1 xmacro.wwl2 xmacro.wwl3 xmacro.wwl4 xmacro.wwl5 xmacro.wwl6 xmacro.wwl7 xmacro.wwl8 xmacro.wwl9 xmacro.wwl10 xmacro.wwl11 xmacro.wwl12 xmacro.wwl13 xmacro.wwl14 xmacro.wwl15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15 xmacro.bl0 xmacro.bl1 xmacro.bl2 xmacro.bl3 xmacro.bl4 xmacro.bl5 xmacro.bl6 xmacro.bl7 xmacro.bl8 xmacro.bl9 xmacro.bl10 xmacro.bl11 xmacro.bl12 xmacro.bl13 xmacro.bl14 xmacro.bl15 xmacro.raq0 xmacro.raq1 xmacro.raq2 xmacro.raq3 xmacro.waq0 xmacro.waq1 xmacro.waq2 xmacro.waq3 xmacro.pch_buf vddp vdda
 tran 0.5u $&sim_end 0 0.5u
 rusage totiter traniter tranpoints trantime
 

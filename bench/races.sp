@@ -4,7 +4,7 @@
 * Included after a bench's own .control section has run the transient. The
 * access schedule (naccess, access_edge<k>, access_kind<k>, access_addr<k>)
 * comes from the stimulus file. The bench saves xmacro.wwl*, xmacro.rwl*,
-* xmacro.bl*, xmacro.aq* and xmacro.pch_buf.
+* xmacro.bl*, xmacro.raq*, xmacro.waq* and xmacro.pch_buf.
 
 .control
 
@@ -36,7 +36,10 @@ while k < naccess - 1
     let i = 0
     while i < 4
       let tmove = 1
-      meas tran tmove when v(xmacro.aq$&i)=$&half td=$&tfall cross=1
+      meas tran tmove when v(xmacro.raq$&i)=$&half td=$&tfall cross=1
+      let first = min(first, tmove)
+      let tmove = 1
+      meas tran tmove when v(xmacro.waq$&i)=$&half td=$&tfall cross=1
       let first = min(first, tmove)
       let i = i + 1
     end

@@ -18,7 +18,8 @@ module urbal_seq (
     input  logic        rep_done,
     input  logic        rwl_rep,
     input  logic [15:0] ls_out,
-    output logic [3:0]  addr_q,
+    output logic [3:0]  read_addr_q,
+    output logic [3:0]  write_addr_q,
     output logic [15:0] din_q,
     output logic        rep_start,
     output logic        wr_en,
@@ -71,10 +72,16 @@ module urbal_seq (
 
   // Address and data registers
   // Edge-triggered, so the decoder inputs and the bitlines move only at a
-  // rising edge, half a period after every word line fell.
-  always_ff @(posedge gclk_access or negedge rst_n)
-    if (!rst_n) addr_q <= '0;
-    else        addr_q <= addr;
+  // rising edge, half a period after every word line fell. Each decoder has
+  // its own address register, clocked only by its own kind of access, so the
+  // write decoder stays still on a read and the read decoder on a write.
+  always_ff @(posedge gclk_read or negedge rst_n)
+    if (!rst_n) read_addr_q <= '0;
+    else        read_addr_q <= addr;
+
+  always_ff @(posedge gclk_write or negedge rst_n)
+    if (!rst_n) write_addr_q <= '0;
+    else        write_addr_q <= addr;
 
   always_ff @(posedge gclk_write or negedge rst_n)
     if (!rst_n) din_q <= '0;

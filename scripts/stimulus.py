@@ -85,8 +85,13 @@ def scenario(name):
         cycles += [write(addr, address_unique(addr)) for addr in range(16)]
         cycles += [read(addr) for addr in range(16)]
         cycles.append(idle())
-    elif name in ("access", "energy"):
+    elif name == "access":
         cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1), idle()]
+    elif name == "energy":
+        # After a first read, 0 after 1, 0 after 0 and 1 after 0, each
+        # moving three or four address bits.
+        cycles += [write(1, 0xFFFF), write(14, 0x0000), write(0, 0x0000), write(15, 0xFFFF)]
+        cycles += [read(1), read(14), read(0), read(15), idle()]
     elif name == "hold":
         cycles += checkerboard(0)
         cycles += [read(0)]

@@ -13,7 +13,7 @@
 
 Xseq CLK RST_N MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + rep_done rwl_rep ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15
-+ aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ raq0 raq1 raq2 raq3 waq0 waq1 waq2 waq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rep_start wr_en rd_en pch_b sleep clamp VDDP VSS urbal_seq
 
 * Drivers of the wide control nets
@@ -26,6 +26,86 @@ Xbuf_wr    wr_buf    wr_en VDDP VSS sg13g2_buf_2
 Xbuf_rd    rd_buf    rd_en VDDP VSS sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* 0.2 fF/um, rounded up from the kit's Metal2 figure of 0.169 fF/um (layer RC
+* table of the kit's LibreLane flow configuration), at the planned cell pitch
+* of 8.0 x 5.0 um, so the array is 128 um across and 80 um down. The
+* decoders and word-line drivers sit at the left end of the rows, the
+* shifters under their columns, and the sequencer as a strip below the
+* shifters with its corner by the decoders. The blocks' own wires stay in
+* their files.
+
+* control nets
+Cw_pch     pch_buf   VSS 26f   $ 16 precharge gates, 128 um
+Cw_clamp   clamp_buf VSS 58f   $ both word-line driver columns and the shifter row, 288 um
+Cw_sleep   sleep_buf VSS 26f   $ both headers along the lower edge, 128 um
+Cw_start   rep_start VSS 4f    $ strip corner to the replica, 20 um
+Cw_done    rep_done  VSS 4f    $ as rep_start
+Cw_wr      wr_en     VSS 4f    $ strip corner to its buffer, 20 um
+Cw_rd      rd_en     VSS 4f    $ as wr_en
+
+* address lines, strip corner to each decoder's predecode, 40 um
+Cw_raq0    raq0      VSS 8f
+Cw_raq1    raq1      VSS 8f
+Cw_raq2    raq2      VSS 8f
+Cw_raq3    raq3      VSS 8f
+Cw_waq0    waq0      VSS 8f
+Cw_waq1    waq1      VSS 8f
+Cw_waq2    waq2      VSS 8f
+Cw_waq3    waq3      VSS 8f
+
+* data lines and read path, one cell pitch (8 um) in each column
+Cw_dq0   dq0    VSS 1.6f
+Cw_dq1   dq1    VSS 1.6f
+Cw_dq2   dq2    VSS 1.6f
+Cw_dq3   dq3    VSS 1.6f
+Cw_dq4   dq4    VSS 1.6f
+Cw_dq5   dq5    VSS 1.6f
+Cw_dq6   dq6    VSS 1.6f
+Cw_dq7   dq7    VSS 1.6f
+Cw_dq8   dq8    VSS 1.6f
+Cw_dq9   dq9    VSS 1.6f
+Cw_dq10  dq10   VSS 1.6f
+Cw_dq11  dq11   VSS 1.6f
+Cw_dq12  dq12   VSS 1.6f
+Cw_dq13  dq13   VSS 1.6f
+Cw_dq14  dq14   VSS 1.6f
+Cw_dq15  dq15   VSS 1.6f
+Cw_so0   SO0    VSS 1.6f
+Cw_so1   SO1    VSS 1.6f
+Cw_so2   SO2    VSS 1.6f
+Cw_so3   SO3    VSS 1.6f
+Cw_so4   SO4    VSS 1.6f
+Cw_so5   SO5    VSS 1.6f
+Cw_so6   SO6    VSS 1.6f
+Cw_so7   SO7    VSS 1.6f
+Cw_so8   SO8    VSS 1.6f
+Cw_so9   SO9    VSS 1.6f
+Cw_so10  SO10   VSS 1.6f
+Cw_so11  SO11   VSS 1.6f
+Cw_so12  SO12   VSS 1.6f
+Cw_so13  SO13   VSS 1.6f
+Cw_so14  SO14   VSS 1.6f
+Cw_so15  SO15   VSS 1.6f
+Cw_ls0   ls0    VSS 1.6f
+Cw_ls1   ls1    VSS 1.6f
+Cw_ls2   ls2    VSS 1.6f
+Cw_ls3   ls3    VSS 1.6f
+Cw_ls4   ls4    VSS 1.6f
+Cw_ls5   ls5    VSS 1.6f
+Cw_ls6   ls6    VSS 1.6f
+Cw_ls7   ls7    VSS 1.6f
+Cw_ls8   ls8    VSS 1.6f
+Cw_ls9   ls9    VSS 1.6f
+Cw_ls10  ls10   VSS 1.6f
+Cw_ls11  ls11   VSS 1.6f
+Cw_ls12  ls12   VSS 1.6f
+Cw_ls13  ls13   VSS 1.6f
+Cw_ls14  ls14   VSS 1.6f
+Cw_ls15  ls15   VSS 1.6f
+
+* ----------------------------------------------------------------------------
 * Headers
 * ----------------------------------------------------------------------------
 
@@ -36,8 +116,8 @@ Xhead_a sleep_buf VDDA VDDAG urbal_header ng=16
 * Decoders and replicas
 * ----------------------------------------------------------------------------
 
-Xdec_w aq0 aq1 aq2 aq3 wr_buf wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 VDDPG VSS urbal_decoder
-Xdec_r aq0 aq1 aq2 aq3 rd_buf rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 VDDPG VSS urbal_decoder
+Xdec_w waq0 waq1 waq2 waq3 wr_buf wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 VDDPG VSS urbal_decoder
+Xdec_r raq0 raq1 raq2 raq3 rd_buf rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 VDDPG VSS urbal_decoder
 Xrep rep_start rep_done VDDPG VSS urbal_replica
 
 * Replica read word line

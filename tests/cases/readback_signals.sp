@@ -1,18 +1,22 @@
 * ----------------------------------------------------------------------------
 * readback_signals.sp  DOUT waveforms with known read-back errors
 * ----------------------------------------------------------------------------
-* Two reads of word 0x00FF at 10 us and 30 us. DOUT shows 0x00FF at the
-* first and 0x80FE at the second, so the second read has exactly two wrong
-* bits (bit 15 high and bit 0 low).
+* Two reads of word 0x00FF, from edges at 0.5 us and 20.5 us with a 20 us
+* period, sampled at 10 us and 30 us in the high phase and at 19.5 us and
+* 39.5 us in the low phase. DOUT shows 0x00FF in the first and 0x80FE in the
+* second, so the second read has exactly two wrong bits (bit 15 high and
+* bit 0 low). DOUT1 drops to 0 at LOW_DROP, after the last sample unless a
+* test moves it.
 
 .csparam nreads=2
 .csparam stop_end=1
-.csparam read_time0=10u read_word0=READ_WORD_0
-.csparam read_time1=30u read_word1=READ_WORD_1
+.csparam period=20u
+.csparam read_edge0=0.5u read_time0=10u read_word0=READ_WORD_0
+.csparam read_edge1=20.5u read_time1=30u read_word1=READ_WORD_1
 
 VDDP vddp 0 1.2
 Vdout0 dout0 0 PWL(0 1.2 20u 1.2 20.1u 0 40u 0)
-Vdout1 dout1 0 PWL(0 1.2 20u 1.2 20.1u 1.2 40u 1.2)
+Vdout1 dout1 0 PWL(0 1.2 LOW_DROP 1.2 LOW_DROP_END 0 40u 0)
 Vdout2 dout2 0 PWL(0 1.2 20u 1.2 20.1u 1.2 40u 1.2)
 Vdout3 dout3 0 PWL(0 1.2 20u 1.2 20.1u 1.2 40u 1.2)
 Vdout4 dout4 0 PWL(0 1.2 20u 1.2 20.1u 1.2 40u 1.2)

@@ -19,7 +19,8 @@ module tb_urbal_seq;
   logic        rep_done;
   logic        rwl_rep;
   logic [15:0] ls_out;
-  logic [3:0]  addr_q;
+  logic [3:0]  read_addr_q;
+  logic [3:0]  write_addr_q;
   logic [15:0] din_q;
   logic        rep_start, wr_en, rd_en, pch_b, sleep, clamp;
 
@@ -34,12 +35,12 @@ module tb_urbal_seq;
 
   assign #20 rep_done = rep_start;
   assign #30 rwl_rep  = rd_en;
-  assign #200 ls_out  = (rd_en ? ~words[addr_q] : 16'h0000);
+  assign #200 ls_out  = (rd_en ? ~words[read_addr_q] : 16'h0000);
 
-  always @(posedge wr_en) words[addr_q] <= din_q;
+  always @(posedge wr_en) words[write_addr_q] <= din_q;
 
   assign wl_high = wr_en | rd_en;
-  always @(addr_q or din_q)
+  always @(read_addr_q or write_addr_q or din_q)
     if (wl_high) wl_addr_moved = 1'b1;
 
   // Check bookkeeping
@@ -98,7 +99,8 @@ module tb_urbal_seq;
     // Write word 3
     @(posedge clk); #5; wen = 1'b1; addr = 4'h3; din = 16'hA5A5;
     @(posedge clk); #1;
-    check(addr_q === 4'h3 && din_q === 16'hA5A5, "address and data taken at the rising edge");
+    check(write_addr_q === 4'h3 && din_q === 16'hA5A5, "address and data taken at the rising edge");
+    check(read_addr_q === 4'h0, "read address kept on a write");
     check(wr_en === 1'b0, "write enable waits for the replica");
     #40;
     check(wr_en === 1'b1 && rd_en === 1'b0, "write enable after the replica");
@@ -116,6 +118,7 @@ module tb_urbal_seq;
     // Read word 3
     @(posedge clk); #1;
     check(pch_b === 1'b1, "precharge off at the read edge");
+    check(read_addr_q === 4'h3 && write_addr_q === 4'h5, "read address taken, write address kept on a read");
     #(HALF - 50);
     check(rd_en === 1'b1, "read enable high in the high phase");
     check(dout === 16'hA5A5, "DOUT valid within the high phase");

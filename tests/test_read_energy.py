@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_read_energy.py  known-answer tests of the read energy measure
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_energy(tmp_path, vdda, vddp, vseq, drop=None):
+    # each argument lists a supply's pulse in uA for reads 1, 2 and 3
+    signals = (CASES / "read_energy_signals.sp").read_text()
+    for supply, currents in (("A", vdda), ("P", vddp), ("S", vseq)):
+        for k, current in enumerate(currents, start=1):
+            signals = signals.replace(f"CURRENT_{supply}_{k}u", f"{current}u")
+    if drop is not None:
+        signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
+    deck = "\n".join(["read energy test", signals, ".tran 5n 16u", ".control", "run", ".endc",
+                      (ROOT / "bench" / "read_energy.sp").read_text(), ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def test_each_pattern_and_supply_voltage(tmp_path):
+    # 0.1 pC per uA: 5 uA on VDDA is 0.3 pJ, 10 uA on VDDP 1.2 pJ
+    figures = run_energy(tmp_path, vdda=(5, 5, 5), vddp=(10, 12, 8), vseq=(4, 4, 4))
+    assert figures["read_0_after_1_pj"] == pytest.approx(0.3 + 1.2 + 0.48, rel=0.02)
+    assert figures["read_0_after_0_pj"] == pytest.approx(0.3 + 1.44 + 0.48, rel=0.02)
+    assert figures["read_1_after_0_pj"] == pytest.approx(0.3 + 0.96 + 0.48, rel=0.02)
+    assert figures["read_pj"] == pytest.approx(2.22, rel=0.02)
+    assert figures["worst_read"] == 2
+    assert figures["e_vdda_pj"] == pytest.approx(0.3, rel=0.02)
+
+
+def test_worst_in_either_order(tmp_path):
+    figures = run_energy(tmp_path, vdda=(8, 5, 5), vddp=(10, 10, 10), vseq=(4, 4, 4))
+    assert figures["worst_read"] == 1
+    assert figures["read_pj"] == pytest.approx(0.48 + 1.2 + 0.48, rel=0.02)
+    figures = run_energy(tmp_path, vdda=(5, 5, 5), vddp=(10, 10, 10), vseq=(4, 4, 9))
+    assert figures["worst_read"] == 3
+    assert figures["e_seq_pj"] == pytest.approx(1.08, rel=0.02)
+
+
+def test_missing_supply_fails(tmp_path):
+    figures = run_energy(tmp_path, vdda=(5, 5, 5), vddp=(10, 10, 10), vseq=(4, 4, 4), drop="VSEQ")
+    assert figures.get("read_pj", 1000) >= 1000
+    figures = run_energy(tmp_path, vdda=(5, 5, 5), vddp=(10, 0, 10), vseq=(4, 4, 4))
+    assert figures["read_pj"] >= 1000
