@@ -30,7 +30,7 @@ while k < nreads
     * A failed measure keeps its old value, so each one starts from -1.
     let level = -1
     meas tran level find v(dout$&b) at=$&from
-    if level < 0
+    if level < -0.5
       let glitch_bits = glitch_bits + 16
     end
     let extra = moves + 1

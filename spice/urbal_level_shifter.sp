@@ -26,8 +26,8 @@ XMN2 Y    INB   VSS  VSS  sg13_lv_nmos w=0.50u l=1.00u ng=1 $ long L for low Vth
 *
 * With Y high the diode carries no current, and at slow MIR was held only by
 * leakage, 90 mV below VDDP. XMPR ties it to VDDP once the buffer has tripped.
-XMP3 MIR  MIR   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ mirror diode
-XMP4 Y    MIR   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 $ mirror gain 2
+XMP3 MIR  MIR   VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u ng=1 $ mirror diode, minimum W, so most of the branch charge reaches Y
+XMP4 Y    MIR   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 $ mirror gain 4
 XMP5 MIR  Y     CUT  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ branch switch
 XMPR MIR  YB    VDDP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ weak, only holds MIR against leakage and stops the mirror early
 XMPK Y    YB    KEEP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ keeper, weak against XMN2 at sf
@@ -37,7 +37,7 @@ XMPL KEEP YB    VDDP VDDP sg13_lv_pmos w=0.15u l=2.00u ng=1 $ stacked with XMPK 
 * Output buffer
 * ----------------------------------------------------------------------------
 XMP6 YB   Y     VDDP VDDP sg13_lv_pmos w=0.15u l=0.50u ng=1 $ weak, trip well below VDDP/2
-XMN6 YB   Y     VSS  VSS  sg13_lv_nmos w=0.60u l=0.50u ng=1 $ trips before XMP5 starves the mirror
+XMN6 YB   Y     VSS  VSS  sg13_lv_nmos w=0.30u l=0.25u ng=1 $ trips before XMP5 starves the mirror, half the gate area on Y
 XMP7 OUT  YB    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 $ drives a latch input and 5 fF
 XMN7 OUT  YB    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 $ as XMP7
 

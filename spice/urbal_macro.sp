@@ -21,7 +21,7 @@ Xseq CLK RST_N MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5
 * clamps, pch_b the 16 precharge gates along a 128 um wire.
 Xbuf_sleep sleep_buf sleep VDDP VSS sg13g2_buf_4
 Xbuf_clamp clamp_buf clamp VDDP VSS sg13g2_buf_8
-Xbuf_pch   pch_buf   pch_b VDDP VSS sg13g2_buf_4
+Xbuf_pch   pch_buf   pch_b VDDP VSS sg13g2_buf_2  $ 30 fF of gates and wire, neither edge is timing critical
 Xbuf_wr    wr_buf    wr_en VDDP VSS sg13g2_buf_2
 Xbuf_rd    rd_buf    rd_en VDDP VSS sg13g2_buf_2
 
