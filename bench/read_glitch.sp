@@ -34,10 +34,10 @@ while k < nreads
       let glitch_bits = glitch_bits + 16
     end
     let extra = moves + 1
-    let tcross = -1
-    meas tran tcross when v(dout$&b)=$&half td=$&from cross=$&extra
-    if tcross > from
-      if tcross < to
+    let tglitch = -1
+    meas tran tglitch when v(dout$&b)=$&half td=$&from cross=$&extra
+    if tglitch > from
+      if tglitch < to
         let glitch_bits = glitch_bits + 1
       end
     end
