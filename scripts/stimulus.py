@@ -89,7 +89,10 @@ def scenario(name):
     elif name == "access":
         cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2), read(1)]
     elif name == "energy":
-        cycles += [write(1, 0xFFFF), write(2, 0x0000), read(1), read(2)]
+        # After a first read, 0 after 1, 0 after 0 and 1 after 0, each
+        # moving three or four address bits.
+        cycles += [write(1, 0xFFFF), write(14, 0x0000), write(0, 0x0000), write(15, 0xFFFF)]
+        cycles += [read(1), read(14), read(0), read(15)]
     elif name == "hold":
         cycles += [write(0, CHECKER), read(0)]
         cycles += sleep_and_stop(12)
