@@ -44,23 +44,20 @@ $(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_se
 	iverilog -g2012 -s urbal_seq_pins -o $@ $^
 
 # ----------------------------------------------------------------------------
-# Macro as top-level blocks, for the energy count
+# Macro as top-level blocks
 # ----------------------------------------------------------------------------
-# ngspice's .probe reaches the terminals of top-level instances only, so the
-# energy bench holds the macro's body at its own level, with VSS on ground,
-# and the stimulus with the instance prefix taken off its .ic lines.
+# ngspice's .probe reaches the terminals of top-level instances only, and the
+# sign-off maps .ic names onto the extracted core only below a top-level
+# instance. The whole-macro benches therefore hold the macro's body at their
+# own level, with VSS on ground.
 
-macro-top: $(TOP)/urbal_macro_top.sp $(TOP)/energy_stimulus.sp
+macro-top: $(TOP)/urbal_macro_top.sp
 
 $(TOP)/urbal_macro_top.sp: spice/urbal_macro.sp
 	mkdir -p $(TOP)
 	awk '/^\.ends urbal_macro/ { body = 0 } \
 	     body && !(ports && /^\+/) { ports = 0; print } \
 	     /^\.subckt urbal_macro / { body = 1; ports = 1 }' $< | sed 's/\bVSS\b/0/g' > $@
-
-$(TOP)/energy_stimulus.sp: bench/stimulus/energy.sp
-	mkdir -p $(TOP)
-	sed 's/xmacro\.//g' $< > $@
 
 # ----------------------------------------------------------------------------
 # Bench stimulus, committed, remade from scripts/stimulus.py

@@ -4,7 +4,7 @@ URBAL access bench, read 0x0000 after 0xFFFF and back
 * ----------------------------------------------------------------------------
 
 .include build/seq/urbal_seq.sp
-.include spice/urbal_macro.sp
+.include build/top/urbal_macro_top.sp
 .include bench/stimulus/access.sp
 
 * A 1 Tohm shunt on every node lets the operating point converge at slow,
@@ -15,15 +15,12 @@ URBAL access bench, read 0x0000 after 0xFFFF and back
 * ----------------------------------------------------------------------------
 * Supplies and macro
 * ----------------------------------------------------------------------------
+* The macro's blocks sit at the bench's top level (make macro-top). Its pins
+* are the bench's nets of the same names.
 
 VDDA vdda 0 {vdd}
 VDDP vddp 0 {vddp}
 Vio  vio  0 {vddp}
-
-Xmacro clk rst_n men wen ren addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdda vddp 0 urbal_macro
 
 * DOUT load, a standard-cell input and 40 um of wire per pin
 Cdout0 dout0 0 10f
@@ -44,7 +41,7 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 
 .control
-save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xmacro.xcore.rbl0 xmacro.xcore.rbl1 xmacro.xcore.rbl2 xmacro.xcore.rbl3 xmacro.xcore.rbl4 xmacro.xcore.rbl5 xmacro.xcore.rbl6 xmacro.xcore.rbl7 xmacro.xcore.rbl8 xmacro.xcore.rbl9 xmacro.xcore.rbl10 xmacro.xcore.rbl11 xmacro.xcore.rbl12 xmacro.xcore.rbl13 xmacro.xcore.rbl14 xmacro.xcore.rbl15 xmacro.rwl0 xmacro.rwl1 xmacro.rwl2 xmacro.rwl3 xmacro.rwl4 xmacro.rwl5 xmacro.rwl6 xmacro.rwl7 xmacro.rwl8 xmacro.rwl9 xmacro.rwl10 xmacro.rwl11 xmacro.rwl12 xmacro.rwl13 xmacro.rwl14 xmacro.rwl15 vddp vdda
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7 xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vdda
 tran 0.1u $&sim_end 0 0.1u
 rusage totiter traniter tranpoints trantime
 
@@ -53,10 +50,10 @@ rusage totiter traniter tranpoints trantime
 * ----------------------------------------------------------------------------
 
 let row = read_addr1
-let rwl_sel = v(xmacro.rwl$&row)
+let rwl_sel = v(rwl$&row)
 let c = 0
 while c < 16
-  let rbl$&c = v(xmacro.xcore.rbl$&c)
+  let rbl$&c = v(xcore.rbl$&c)
   let c = c + 1
 end
 .endc

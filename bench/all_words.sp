@@ -4,7 +4,7 @@ URBAL all-words bench, address-unique data in all 16 words
 * ----------------------------------------------------------------------------
 
 .include build/seq/urbal_seq.sp
-.include spice/urbal_macro.sp
+.include build/top/urbal_macro_top.sp
 .include bench/stimulus/all_words.sp
 
 * A 1 Tohm shunt on every node lets the operating point converge at slow,
@@ -15,15 +15,12 @@ URBAL all-words bench, address-unique data in all 16 words
 * ----------------------------------------------------------------------------
 * Supplies and macro
 * ----------------------------------------------------------------------------
+* The macro's blocks sit at the bench's top level (make macro-top). Its pins
+* are the bench's nets of the same names.
 
 VDDA vdda 0 {vdd}
 VDDP vddp 0 {vddp}
 Vio  vio  0 {vddp}
-
-Xmacro clk rst_n men wen ren addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdda vddp 0 urbal_macro
 
 * DOUT load, a standard-cell input and 40 um of wire per pin
 Cdout0 dout0 0 10f

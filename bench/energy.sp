@@ -5,7 +5,7 @@ URBAL read energy bench, three read patterns at 500 kHz
 
 .include build/seq/urbal_seq.sp
 .include build/top/urbal_macro_top.sp
-.include build/top/energy_stimulus.sp
+.include bench/stimulus/energy.sp
 
 * A 1 Tohm shunt on every node lets the operating point converge at slow,
 * where cold leakage leaves some device-internal nodes almost floating. It

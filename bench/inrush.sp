@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Included after a bench's own .control section has run the transient. The
 * wake schedule (nwakes, wake_edge<k>) and period come from the stimulus
-* file, and the bench saves i(VDDP) and xmacro.vddpg.
+* file, and the bench saves i(VDDP) and vddpg.
 
 .control
 
@@ -22,7 +22,7 @@ while k < nwakes
   let ipeak = 1
   let tready = -1
   meas tran ipeak min i(VDDP) from=$&edge to=$&to
-  meas tran tready when v(xmacro.vddpg)=$&ready td=$&edge rise=1
+  meas tran tready when v(vddpg)=$&ready td=$&edge rise=1
   if ipeak >= 0
     let wake_peak_ma = -1
   end

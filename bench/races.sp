@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * Included after a bench's own .control section has run the transient. The
 * access schedule (naccess, access_edge<k>, access_kind<k>, access_addr<k>)
-* comes from the stimulus file. The bench saves xmacro.wwl*, xmacro.rwl*,
-* xmacro.bl*, xmacro.raq*, xmacro.waq* and xmacro.pch_buf.
+* comes from the stimulus file. The bench saves wwl*, rwl*,
+* bl*, raq*, waq* and pch_buf.
 
 .control
 
@@ -28,9 +28,9 @@ while k < naccess - 1
   meas tran tclk when v(clk)=$&half td=$&edge fall=1
   let tfall = -1
   if kind = 1
-    meas tran tfall when v(xmacro.wwl$&row)=$&low td=$&edge fall=1
+    meas tran tfall when v(wwl$&row)=$&low td=$&edge fall=1
   else
-    meas tran tfall when v(xmacro.rwl$&row)=$&low td=$&edge fall=1
+    meas tran tfall when v(rwl$&row)=$&low td=$&edge fall=1
   end
   if tfall < edge | tclk < edge
     let gap_us = -1e3
@@ -39,17 +39,17 @@ while k < naccess - 1
     let i = 0
     while i < 4
       let tmove = 1
-      meas tran tmove when v(xmacro.raq$&i)=$&half td=$&tclk cross=1
+      meas tran tmove when v(raq$&i)=$&half td=$&tclk cross=1
       let first = min(first, tmove)
       let tmove = 1
-      meas tran tmove when v(xmacro.waq$&i)=$&half td=$&tclk cross=1
+      meas tran tmove when v(waq$&i)=$&half td=$&tclk cross=1
       let first = min(first, tmove)
       let i = i + 1
     end
     let c = 0
     while c < 16
       let tmove = 1
-      meas tran tmove when v(xmacro.bl$&c)=$&trip td=$&tclk cross=1
+      meas tran tmove when v(bl$&c)=$&trip td=$&tclk cross=1
       let first = min(first, tmove)
       let c = c + 1
     end
@@ -60,7 +60,7 @@ while k < naccess - 1
     end
   if kind = 2
       let ton = -1
-      meas tran ton when v(xmacro.pch_buf)=$&half td=$&edge fall=1
+      meas tran ton when v(pch_buf)=$&half td=$&edge fall=1
       let pch_margin_ns = min(pch_margin_ns, (ton - tfall) * 1e9)
     end
   end

@@ -4,7 +4,7 @@ URBAL retention bench, array supply dip to 0.3 V in sleep
 * ----------------------------------------------------------------------------
 
 .include build/seq/urbal_seq.sp
-.include spice/urbal_macro.sp
+.include build/top/urbal_macro_top.sp
 .include bench/stimulus/retention.sp
 
 * A 1 Tohm shunt on every node lets the operating point converge at slow,
@@ -15,17 +15,14 @@ URBAL retention bench, array supply dip to 0.3 V in sleep
 * ----------------------------------------------------------------------------
 * Supplies and macro
 * ----------------------------------------------------------------------------
+* The macro's blocks sit at the bench's top level (make macro-top). Its pins
+* are the bench's nets of the same names.
 
 * VDDA dips to 0.3 V for 40 us while the clock is stopped
 VDDA vdda 0 PWL(0 {vdd} {stop_start+20u} {vdd} {stop_start+30u} 0.3
 + {stop_start+70u} 0.3 {stop_start+80u} {vdd})
 VDDP vddp 0 {vddp}
 Vio  vio  0 {vddp}
-
-Xmacro clk rst_n men wen ren addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdda vddp 0 urbal_macro
 
 * DOUT load, a standard-cell input and 40 um of wire per pin
 Cdout0 dout0 0 10f

@@ -239,7 +239,7 @@ def main(argv):
     power_up = random.Random(1)
     for row in range(16):
         for column in range(16):
-            cell = f"xmacro.xcore.xarray.xc{row}_{column}"
+            cell = f"xcore.xarray.xc{row}_{column}"
             if power_up.random() < 0.5:
                 lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}")
             else:

@@ -33,12 +33,12 @@ def deck(wwl3_fall, rwl5_fall, aq0_move, aq1_move, drop=()):
     clock = [t for pair in zip(RISE, FALL) for t in pair]
     sources = {
         "clk": pulse(0, VDDP, clock),
-        "xmacro.wwl3": pulse(0, VDDP, [RISE[0] + 10e-9, wwl3_fall]),
-        "xmacro.rwl5": pulse(0, VDDP, [RISE[1] + 10e-9, rwl5_fall]),
-        "xmacro.wwl9": pulse(0, VDDP, [RISE[2] + 10e-9, FALL[2] + 2e-9]),
-        "xmacro.waq0": pulse(0, VDDP, [aq0_move]),
-        "xmacro.raq1": pulse(0, VDDP, [aq1_move]),
-        "xmacro.pch_buf": pulse(0, VDDP, [RISE[1] + 2e-9, rwl5_fall + 3e-9]),
+        "wwl3": pulse(0, VDDP, [RISE[0] + 10e-9, wwl3_fall]),
+        "rwl5": pulse(0, VDDP, [RISE[1] + 10e-9, rwl5_fall]),
+        "wwl9": pulse(0, VDDP, [RISE[2] + 10e-9, FALL[2] + 2e-9]),
+        "waq0": pulse(0, VDDP, [aq0_move]),
+        "raq1": pulse(0, VDDP, [aq1_move]),
+        "pch_buf": pulse(0, VDDP, [RISE[1] + 2e-9, rwl5_fall + 3e-9]),
     }
     lines = ["race measure test",
              ".csparam naccess=3",
@@ -47,7 +47,7 @@ def deck(wwl3_fall, rwl5_fall, aq0_move, aq1_move, drop=()):
              ".csparam access_edge2=41u access_kind2=1 access_addr2=9",
              f"VDDP vddp 0 {VDDP}",
              f"VDDA vdda 0 {VDDA}"]
-    still = [f"xmacro.{name}{i}" for name, count in (("wwl", 16), ("rwl", 16), ("bl", 16), ("raq", 4), ("waq", 4))
+    still = [f"{name}{i}" for name, count in (("wwl", 16), ("rwl", 16), ("bl", 16), ("raq", 4), ("waq", 4))
              for i in range(count)]
     for index, node in enumerate(still):
         if node not in sources:
