@@ -76,6 +76,17 @@ tt and 116 nA at fast on VDDP. The input is now a stack of two devices and the
 mirror gain is 2, which gives 0.32 nA at tt. The budget of 1 nA is still
 missed at fast (34.6 nA) and fs (15.2 nA) on VDDP.
 
+2.5 Shifter charge per read
+---------------------------
+The 16 shifters drew 0.99 pJ from VDDP on a read of 0 after 0 (energy bench
+at tt, per-block charge). Their charge is set by capacitance, not current.
+Narrowing the pull-down pair from 1.0 to 0.15 um moved one shifter only from
+68.8 to 62.9 fJ. A mirror diode of 0.15 um (gain 4) with an output NMOS of
+0.30/0.25 um gives 54.4 fJ and cut the macro's shifter charge to 0.78 pJ, and
+the rising delay at slow fell from 388 to 216 ns. The price is the settled
+VDDP current of the low state, which is also the sleep state: 40.0 nA at
+fast and 30.5 nA at fs, against 34.4 and 15.2 nA before (level_shifter bench).
+
 3. Periphery
 ============
 
@@ -99,6 +110,14 @@ In the header bench a cell written with its write word line still high
 charged VDDAG through the write driver's PMOS drains while the header was off.
 In the macro the word-line clamps hold every WWL low in sleep, which prevents
 this, so the clamps must release only after the headers are on.
+
+3.4 Header gate leakage in sleep
+--------------------------------
+The header's slow gate drive (a 0.15/8.0 um NMOS pulls the switch gate down,
+so the wake inrush stays near 0.7 mA) raised the VDDP retention current at
+tt from 17.3 to 30.1 nA (hold bench at tt, schematic). In sleep that NMOS
+sits with its gate at 0 V and VDDP across it, and on this kit long devices
+leak more, not less. It has not been resized yet.
 
 4. Sequencer and macro
 ======================
@@ -274,3 +293,45 @@ pch_b) and the others read about 5 % faster than at 5 ns, so the 5 ns bound
 stays, at about 46 CPU seconds a sample. A 0.3 us precharge between rows
 restored RBL to only 0.40 V in sample 2, so its shifter stayed high and the
 next read was not seen (1000 us printed). The precharge now lasts 1.0 us.
+
+4.15 Input edges at slow with the transistor sequencer
+------------------------------------------------------
+With PWL corners every 0.1 ns along the clock edges only, the pattern bench
+at slow stopped with a time step too small at 100.02 us, the DIN and ADDR
+edge 20 ns after a write's rising edge (node xdrv_clk.net1 of the bench's
+input buffer). Every input edge now gets the same corners. A cut of the
+pattern run to 106 us at slow then ran through (2,528 time points, 9,445
+iterations, 313 CPU seconds). The 5 ns of corners after each clock edge that
+the wake edge once needed were dropped, because the slower header now ramps
+VDDPG over about 24 ns; a 70 us cut at tt took 2,288 time points with that
+tail and 1,403 without it.
+
+4.16 Glitch measure on a clean read
+-----------------------------------
+The energy bench ended with no figure once DOUT stopped glitching on one of
+its reads, because the glitch search found no crossing and the sign-off
+treats a failed measure that later lines use as a missing figure. The bench
+lists that measure (tglitch) as one that may find nothing, and a pin with no
+edge at all still adds 16 to the count.
+
+4.17 Initial states on the extracted core
+-----------------------------------------
+With the core extracted, every whole-macro bench failed at its first line of
+initial states (.ic syntax error), because the sign-off maps a schematic
+name such as xcore.xarray.xc0_0.q onto the flat extracted net only below a
+top-level instance, and the benches held the core inside xmacro. The
+whole-macro benches now hold the macro's body at their own level (make
+macro-top), as the energy bench already did for its per-block charge, and
+the stimulus writes the cells' initial states from xcore.
+
+5. Layout
+=========
+
+5.1 Core read bench on the extracted core
+-----------------------------------------
+The first core read bench saved only the word line, the bitline and the
+sense outputs, so its thresholds, taken from the supplies, were undefined at
+every corner. With the supplies saved, the slow corner ran past its
+10-minute limit with ngspice's default solver (about 0.3 s an iteration at
+slow against 0.05 s at tt). With KLU, as in the macro configuration, the
+slow corner takes about 60 CPU seconds.

@@ -4,12 +4,10 @@ URBAL design review
 
 The plan was reviewed before design work by reading the specification and the
 plan alone, and each finding was worked as a concrete case. A second reading
-of the plan added R9 to R12. The review of the first whole macro added R13
-to R25, of which R15 and R20 are fixed and in the table. The others stand in
-the pending list. The table below gives each finding with its
-severity, the fix, the bench or run that covers it and the figure that run
-gave. Figures are from the schematic at tt unless the entry names another
-corner. An entry whose run has not yet been made says so.
+of the plan added R9 to R12, and the review of the first whole macro added
+R13 to R25. The table below gives each finding with its severity, the fix,
+the bench or run that covers it and the figure that run gave. A finding whose
+figure still misses its limit also stands in the pending list.
 
 1. Findings
 ===========
@@ -30,10 +28,10 @@ The findings and their covering runs are listed below.
 |     | output edge.                             |        | high phase, reads of 0x0000 and 0xFFFF in   |                              |                           |
 |     |                                          |        | turn.                                       |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R3  | Whole-macro benches with the sequencer   | medium | Function benches co-simulate the netlist    | timed two-cycle run at tt;   | see the URBAL run table   |
-|     | as transistors projected to 23 and       |        | through d_cosim with kit buffers at its     | CPU time of every bench      |                           |
-|     | 44 min per corner.                       |        | outputs. Latches, clock gating, 250 kHz     |                              |                           |
-|     |                                          |        | for the tt-only all_words bench.            |                              |                           |
+| R3  | Whole-macro benches with the sequencer   | medium | Clock gating on idle registers and 250 kHz  | the URBAL run table          | see the URBAL run table   |
+|     | as transistors projected to 23 and 44    |        | for the tt-only all_words bench. The XSPICE |                              |                           |
+|     | min per corner.                          |        | stand-in used at first was removed under    |                              |                           |
+|     |                                          |        | R21, and the cost is now worked under R19.  |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R4  | Read energy under-counted the sequencer  | medium | Clock gating on every register an idle      | energy bench, energy per     | see section 2             |
 |     | and the precharge crowbar while RWL      |        | cycle need not clock. Precharge returns     | supply; pattern bench prints |                           |
@@ -63,16 +61,27 @@ The findings and their covering runs are listed below.
 |     | still ramps, and no row checked data     |        | writes, sleeps with the clock stopped,      |                              |                           |
 |     | through sleep and wake.                  |        | wakes and reads back.                       |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R11 | The access figure was taken with         | high   | Not built yet. A mismatch run of one column | none yet                     | open                      |
-|     | identical cells, while the worst of 256  |        | at slow, extrapolated to the worst of 256   |                              |                           |
-|     | cells lies near 2.8 sigma.               |        | cells, is listed as pending. The read       |                              |                           |
-|     |                                          |        | current at slow is 103 nA as the minimum    |                              |                           |
-|     |                                          |        | of 30 samples against a 40 nA budget        |                              |                           |
-|     |                                          |        | (bitcell bench).                            |                              |                           |
+| R11 | The access figure was taken with         | high   | The read_worst bench reads 16 columns of 16 | read_worst bench at slow, 16 | see section 2             |
+|     | identical cells, while the worst of 256  |        | cells at slow, each column a mismatch draw  | samples                      |                           |
+|     | cells lies near 2.8 sigma.               |        | with its own sense and shifter, and holds   |                              |                           |
+|     |                                          |        | the slowest read against 4.5 us, which      |                              |                           |
+|     |                                          |        | leaves 0.5 us of the access limit to the    |                              |                           |
+|     |                                          |        | clock-to-word-line path and DOUT.           |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R12 | A system that stops CLK as MEN falls     | medium | The interface requires one rising edge with | hold bench enters retention  | see section 2             |
 |     | never has MEN sampled low, so the        |        | MEN low, then CLK low, before the clock     | by exactly that sequence     |                           |
 |     | periphery stays awake.                   |        | stops. A request sampled then is ignored.   | after an access              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R13 | The race guard searched for the next     | high   | The search starts at the access's falling   | known-answer tests of the    | see section 2             |
+|     | decoder-input or bitline move from the   |        | clock edge, and the gap is printed signed   | measure; pattern bench, all  |                           |
+|     | word line's own fall, so a move before   |        | (move minus word-line fall).                | five corners                 |                           |
+|     | the fall was skipped and the next        |        |                                             |                              |                           |
+|     | access's move gave a pass.               |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R14 | Precharge waited on the replica read     | medium | A small detector (urbal_rwl_detect) holds   | pattern bench with the       | see section 2             |
+|     | word line through a bridge at 0.4 of     |        | rwl_busy until the replica read word line   | transistor sequencer,        |                           |
+|     | VDDP in the XSPICE form. With kit gates  |        | is below 10 % of VDDP, and the sequencer    | race_precharge at all five   |                           |
+|     | the margin fell to 0.1 ns.               |        | returns precharge only after it.            | corners                      |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R15 | The pattern words 0, 5, 10 and 15 each   | high   | The pattern words are 0, 6, 9 and 15, each  | pattern bench, all five      | see section 2             |
 |     | use predecode lines P(k) and Q(k) with   |        | on a distinct pair of predecode lines, so a | corners, and one run with the|                           |
@@ -80,12 +89,56 @@ The findings and their covering runs are listed below.
 |     | swapped for A3:A2 maps every tested word |        |                                             | swapped, at tt (design notes |                           |
 |     | onto itself.                             |        |                                             | 4.13)                        |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R16 | The DOUT latch opens onto precharged     | high   | The transparent latch stays. Its output     | access bench at tt, slow and | see section 2             |
+|     | bitlines, so DOUT glitches high on a     |        | hold is stated, the glitch is counted,      | fast; energy bench at tt     |                           |
+|     | read of 0 after 0, and the glitch was    |        | access is taken at the last DOUT crossing,  |                              |                           |
+|     | neither timed nor counted.               |        | the read-back also samples DOUT in the low  |                              |                           |
+|     |                                          |        | phase, and the energy is the worst of three |                              |                           |
+|     |                                          |        | data patterns.                              |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R17 | The long macro nets (pch_b, clamp,       | medium | Each long macro net has a wire estimate at  | energy and access benches    | see section 2             |
+|     | sleep, address, data, SO and shifter     |        | 0.2 fF/um with its length, until the        |                              |                           |
+|     | outputs) carried no wire load.           |        | periphery is drawn. The core's own wires    |                              |                           |
+|     |                                          |        | come from its extraction.                   |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R18 | column_match was timed from the clock    | medium | Each column is timed from the selected read | access bench on the          | see section 2             |
+|     | edge, so the common decode delay diluted |        | word line at VDDP/2 to its bitline at       | extracted core at tt, slow   |                           |
+|     | the spread.                              |        | VDDA/2, on the extracted core.              | and fast                     |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R19 | The whole sign-off ran past CI's limit,  | high   | No XSPICE device in any deck, benches cut   | CI run; the URBAL run table  | see section 2             |
+|     | and pattern cost 74 to 79 CPU minutes a  |        | to the cycles their rows need, PWL corners  |                              |                           |
+|     | corner.                                  |        | on every input edge, each bench's limit     |                              |                           |
+|     |                                          |        | from a timed run.                           |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R20 | At slow, pattern and access stopped with | high   | A reset PMOS ties the shifter's mirror node | shifter_rest bench at all    | see section 2             |
 |     | a time step too small at the falling     |        | to VDDP while it rests high, so KLU's pivot | five corners; pattern and    |                           |
 |     | edge after the first read of 0, because  |        | on it holds (design notes 4.11). Sparse ran | access at slow               |                           |
 |     | KLU's pivot on the shifter's mirror node |        | through too, at far more CPU.               |                              |                           |
 |     | collapsed once that node was left to     |        |                                             |                              |                           |
 |     | leakage.                                 |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R21 | With the sequencer as transistors the    | high   | Every whole-macro bench holds one           | every whole-macro bench      | see section 2             |
+|     | macro stopped at the first input edge,   |        | sequencer, as transistors, inside the       |                              |                           |
+|     | so the benches used the XSPICE form, and |        | macro, with PWL corners every 0.1 ns along  |                              |                           |
+|     | the energy bench counted a second        |        | each input edge.                            |                              |                           |
+|     | transistor copy.                         |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R22 | Read energy was over the 3 pJ limit,     | high   | Separate read and write address registers,  | energy bench at tt, worst of | see section 2 (missed)    |
+|     | with the write decoder switching on      |        | a smaller precharge buffer and a gain-4     | three patterns               |                           |
+|     | every read.                              |        | shifter mirror. Charge per block and per    |                              |                           |
+|     |                                          |        | supply is printed.                          |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R23 | The VDDP header and the precharge PMOS   | medium | Each size now gives its true reason. The    | hold bench at tt and fast    | see section 2             |
+|     | gave minimum length for least leakage,   |        | VDDP header takes 0.5 um against its own    |                              |                           |
+|     | which the length sweep contradicts.      |        | off leakage in sleep.                       |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R24 | rep_done came from the gated rail into   | medium | rep_done and rwl_busy are clamped low by    | hold bench at fast; powerup  | see section 2             |
+|     | the always-on sequencer with no sleep    |        | the sleep clamp, like the shifter outputs.  | bench                        |                           |
+|     | clamp.                                   |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R25 | The header turned VDDPG on in about 0.15 | medium | The header gate falls through a weak        | pattern bench, wake_inrush   | see section 2             |
+|     | ns, an inrush hazard and the step the    |        | 0.15/8.0 um NMOS, so VDDPG ramps over about | and wake_time at all five    |                           |
+|     | simulator could not cross.               |        | 24 ns.                                      | corners                      |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 
 2. Figures of the covering runs
