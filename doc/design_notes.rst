@@ -335,3 +335,26 @@ every corner. With the supplies saved, the slow corner ran past its
 10-minute limit with ngspice's default solver (about 0.3 s an iteration at
 slow against 0.05 s at tt). With KLU, as in the macro configuration, the
 slow corner takes about 60 CPU seconds.
+
+4.18 Pattern at slow on the extracted core
+------------------------------------------
+In the sign-off run of 4b77f9d the pattern bench at slow stopped with a time
+step too small at 160.28 us, 0.28 us after the rising edge that reads word
+9, about when the shifters of that read trip. ngspice named the sequencer's
+first clock inverter (xseq.n91) as the trouble node, while CLK was still.
+The run had taken 4,700 time points and 40,352 iterations (8.6 a point,
+against 3.8 at tt) in 1,801 CPU seconds. The bench already carries a 1 Tohm
+shunt on every node. The same bench at tt, fast, sf and fs gave 0 wrong bits
+of 128, and the access bench at slow, which reads 0x0000 after 0xFFFF on the
+same extracted core, ran through (0.253 us). The cause is not isolated.
+
+4.19 Power-up with the transistor sequencer
+-------------------------------------------
+With the sequencer as transistors the power-up bench stops with a time step
+too small at 16.34 us (node xmacro_a.xseq.n91), in the macro whose VDDA is
+rising (0.38 V at that time) while its VDDP is at 0 V, so every node of its
+sequencer is held only by leakage to an unpowered rail (sign-off run of
+4b77f9d, 110 CPU seconds to the stop in a later run alone). Two runs varied
+one thing each. A 1 Tohm shunt on every node stopped at the same time, and
+so did ngspice's Sparse solver in place of KLU, which rules out the pivot
+reuse of note 4.11. The cause is not isolated, and the bench is unchanged.

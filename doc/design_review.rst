@@ -144,47 +144,88 @@ The findings and their covering runs are listed below.
 2. Figures of the covering runs
 ===============================
 
-The table below gives the figures that the covering runs have printed. All
-are from the schematic, and from the CI run of commit 4177a08 unless the
-entry names another run.
+The table below gives the figures that the covering runs have printed, from
+the CI run that the URBAL run table names unless the entry names another
+run. Figures of benches that hold the core come from its extraction, and the
+others from the schematic.
 
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | Finding | Run                                          | Figure                                                          |
 +=========+==============================================+=================================================================+
-| R1, R9  | pattern bench, race_gap and race_precharge   | 10.0 us gap at every corner; precharge margin 2.5 ns at sf and  |
-|         |                                              | 2.6 to 2.8 ns elsewhere                                         |
+| R1, R9  | pattern bench, race_gap and race_precharge   | 10.0 us gap at tt, fast, sf and fs; precharge margin 1.6 ns at  |
+|         |                                              | sf to 3.1 ns at slow; the slow run stopped at 160.28 us, so its |
+|         |                                              | gap was not measured                                            |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R2      | access bench at slow                         | 0.524 us for the read of 0x0000, 0 wrong bits of 48; 25 ns at   |
-|         |                                              | tt and 16 ns at fast                                            |
+| R2      | access bench at slow                         | 0.253 us for the read of 0x0000, 0 wrong bits of 48; 15 ns at   |
+|         |                                              | tt and 6.7 ns at fast                                           |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R3      | the URBAL run table                          | every bench's CPU time, time points and Newton iterations in    |
-|         |                                              | the CI run; about 1,000 time points a clock edge                |
+|         |                                              | the CI run                                                      |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R4      | energy bench at tt                           | 3.01 pJ (0.37 pJ VDDA, 1.65 pJ VDDP periphery, 1.00 pJ          |
-|         |                                              | sequencer)                                                      |
+| R4      | energy bench at tt                           | 3.47 pJ worst (0x0000 after 0x0000): 0.36 pJ VDDA and 3.11 pJ   |
+|         |                                              | VDDP, sequencer included                                        |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R5      | read1 bench at fast, 20 samples              | 333.1 mV minimum                                                |
+| R5      | read1 bench at fast, 20 samples              | 332.4 mV minimum                                                |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R6      | snm bench at 0.5 V, 30 samples               | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf,  |
 |         |                                              | fs                                                              |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R7      | vgnd bench at slow, 30 samples; hold bench   | 8.0 to 12.2 mV drop (earlier vgnd run); 1.75 nA hold current at |
-|         |                                              | tt, 181 nA at fast                                              |
+| R7      | vgnd bench at slow, 30 samples; hold bench   | 8.0 to 12.2 mV drop (earlier vgnd run); 1.79 nA hold current at |
+|         |                                              | tt, 178 nA at fast                                              |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R8      | powerup bench at tt                          | 0.030 uA of VDDP current with VDDA absent; shifter outputs at   |
-|         |                                              | 0.04 uV once settled, 241 mV peak during the first VDDP ramp    |
+| R8      | powerup bench at tt                          | not measured: the run stops at 16.34 us with VDDA rising and    |
+|         |                                              | VDDP at 0 V (design notes 4.19)                                 |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R10     | pattern bench, wake_readback                 | 0 wrong bits of 64 at every corner                              |
+| R10     | pattern bench, wake_readback                 | 0 wrong bits of 64 at tt, fast, sf and fs; not reached at slow  |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R11     | none                                         | open                                                            |
+| R11     | read_worst bench at slow, 16 samples         | 0.633 us for the slowest of 256 cells (schematic), against 4.5  |
+|         |                                              | us                                                              |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R12     | hold bench at tt, retention entered by one   | 1.75 nA from VDDA, 17.3 nA from VDDP                            |
+| R12     | hold bench at tt, retention entered by one   | 1.79 nA from VDDA, 51.2 nA from VDDP                            |
 |         | edge with MEN low after a read               |                                                                 |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R15     | pattern bench; pattern run with the read     | 0 wrong bits of 128 at every corner; 64 wrong bits of 128 with  |
-|         | decoder's address pins swapped, tt           | the pins swapped                                                |
+| R13     | known-answer tests (tests/test_races.py);    | a move 5 ns before the word line falls gives a negative gap, a  |
+|         | pattern bench                                | move 2 us after gives 2.0 us, a missing waveform gives -1000    |
+|         |                                              | us; 10.0 us in the pattern bench                                |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R20     | shifter_rest bench; pattern and access at    | mirror node at most 0.24 mV below VDDP (0 mV at slow), output   |
-|         | slow                                         | at least 99.99 % of VDDP; pattern 0 wrong bits and access 0.524 |
-|         |                                              | us at slow                                                      |
+| R14     | pattern bench, race_precharge                | 1.6 ns at sf, 1.8 ns at fast, 2.1 ns at tt, 2.9 ns at fs, 3.1   |
+|         |                                              | ns at slow, with the sequencer as transistors                   |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R15     | pattern bench; pattern run with the read     | 0 wrong bits of 128 at tt, fast, sf and fs; 64 wrong bits of    |
+|         | decoder's address pins swapped, tt           | 128 with the pins swapped (earlier run, design notes 4.13)      |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R16     | access bench; energy bench at tt             | output hold 1.0 ns at fast, 1.2 ns at tt, 1.7 ns at slow; 16    |
+|         |                                              | DOUT bits glitch on a read of 0 after 0; energy of the three    |
+|         |                                              | patterns 3.12, 3.47 and 1.85 pJ                                 |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R17     | energy and access benches                    | wire estimates on pch_b (26 fF), clamp (58 fF), sleep (26 fF),  |
+|         |                                              | address lines (8 fF each) and data, SO and shifter lines (1.6   |
+|         |                                              | fF each)                                                        |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R18     | access bench on the extracted core           | column spread from the read word line: 2.1 % at tt, 5.8 % at    |
+|         |                                              | slow, 0 % at fast                                               |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R19     | CI run; the URBAL run table                  | see the run table; the 200 CPU-minute target is missed          |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R20     | shifter_rest bench at all five corners       | mirror node at most 0.24 mV below VDDP, output at least 99.99 % |
+|         |                                              | of VDDP; pattern at slow stopped at 160.28 us in the CI run     |
+|         |                                              | (trouble at the sequencer's clock inverter), a stop not yet     |
+|         |                                              | explained                                                       |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R21     | every whole-macro bench                      | one sequencer as transistors in pattern, all_words, access,     |
+|         |                                              | energy, hold, retention and powerup; no XSPICE device in any    |
+|         |                                              | deck                                                            |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R22     | energy bench at tt                           | 3.47 pJ worst, missed against 3 pJ and the 2.0 pJ target; per   |
+|         |                                              | block the sequencer, shifters and DOUT glitch dominate (design  |
+|         |                                              | notes 2.5)                                                      |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R23     | hold bench at tt                             | VDDP retention current 51.2 nA for the whole macro, up from     |
+|         |                                              | 17.3 nA (design notes 2.5 and 3.4); not yet printed per block   |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R24     | hold bench at fast; powerup bench            | 178 nA VDDA and 1.86 uA VDDP in sleep at fast; the powerup      |
+|         |                                              | bench stops (design notes 4.19)                                 |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R25     | pattern bench, wake_inrush and wake_time     | peak VDDP wake current 0.44 to 1.02 mA, wake 19.4 to 30.4 ns,   |
+|         |                                              | at tt, fast, sf and fs                                          |
 +---------+----------------------------------------------+-----------------------------------------------------------------+

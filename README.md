@@ -45,44 +45,54 @@ sg13g2_stdcell.
 ## 2. Results
 
 The table below gives the figure of each row of the specification. "CI run"
-is a whole run of .ci/run on a clean clone of commit 4177a08, with an empty
-HOME, on an 8-core machine. That run ended in SIGNOFF FAIL on two faults of
-the sign-off configuration, both corrected since: the shifter_rest bench did
-not declare that its mirror drop is printed in mV, and five pending rows
-named extracted items that the configuration no longer reports. No figure
-below depends on either. A second clean-clone run, of commit 8ae9867, ended
-in SIGNOFF OPEN (every failing row on the pending list) after 55 minutes.
-Every figure comes from the schematic,
-because the core is not drawn yet. The whole-macro benches run the sequencer
-as XSPICE digital primitives built from the synthesised netlist (the design
-notes, section 4, say why), with kit buffers as transistors at its outputs.
+is the clean-clone run of .ci/run that the URBAL run table (doc/run_table.rst)
+names, with an empty HOME, on an 8-core machine. The core (array, precharge,
+sense and VGND drivers) is drawn (layout/urbal_core.py) and every bench that
+holds it runs on its extraction with capacitance, so those figures are marked
+"extracted". The periphery and the sequencer are schematics, and the
+whole-macro benches hold one sequencer as transistors.
 
-| Row | Limit | Corner | Figure | Run |
-|-----|-------|--------|--------|-----|
-| pattern, wrong bits of 128 | 0 | all five | 0 at every corner | pattern bench, CI run |
-| all_words, wrong bits of 256 | 0 | tt | 0 | all_words bench, CI run |
-| access | 5 us max | slow | 0.524 us, the read of 0x0000 (25 ns at tt, 16 ns at fast) | access bench, CI run |
-| column_match | 10 % max | tt, slow, fast | 0 % at tt and fast, 4.2 % at slow | access bench, CI run |
-| hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | snm bench, CI run |
-| read1_margin, min of 20 samples | 50 mV min | fast | 333.1 mV | read1 bench, CI run |
-| hold_current | 30 nA max | tt | 1.75 nA (VDDP 17.3 nA) | hold bench, CI run |
-| read_energy | 3 pJ max | tt | 3.01 pJ, missed (0.37 pJ VDDA, 1.65 pJ VDDP periphery, 1.00 pJ sequencer) | energy bench, CI run |
-| hold_current_fast (stretch) | 150 nA max | fast | 181 nA, missed (VDDP 927 nA) | hold bench, CI run |
-| retention_dip (stretch) | 0 bits | tt | 0, met (VDDA down to 300 mV) | retention bench, CI run |
-| model_agreement, logic and flow rows | | | not built | |
+| Row | Limit | Corner | Figure | Source | Run |
+|-----|-------|--------|--------|--------|-----|
+| pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; at slow the run stopped with a time step too small at 160.28 us, during the read of word 9 (missed) | extracted | pattern bench, CI run |
+| all_words, wrong bits of 256 | 0 | tt | ALLWORDS | extracted | all_words bench, CI run |
+| access | 5 us max | slow | 0.253 us, the read of 0x0000 (15 ns at tt, 6.7 ns at fast) | extracted | access bench, CI run |
+| column_match, word line to bitline | 10 % max | tt, slow, fast | 2.1 % at tt, 5.8 % at slow, 0 % at fast | extracted | access bench, CI run |
+| hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | schematic | snm bench, CI run |
+| read1_margin, min of 20 samples | 50 mV min | fast | 332.4 mV | extracted | read1 bench, CI run |
+| hold_current | 30 nA max | tt | 1.79 nA (VDDP 51.2 nA) | extracted | hold bench, CI run |
+| read_energy, worst of three patterns | 3 pJ max | tt | 3.47 pJ for 0x0000 after 0x0000, missed (0.36 pJ VDDA, 3.11 pJ VDDP); 3.12 pJ for 0 after 1, 1.85 pJ for 1 after 0 | extracted | energy bench, CI run |
+| hold_current_fast (stretch) | 150 nA max | fast | 178 nA, missed (VDDP 1.86 uA) | extracted | hold bench, CI run |
+| retention_dip (stretch) | 0 bits | tt | 0, met (VDDA down to 300 mV) | extracted | retention bench, CI run |
+| model_agreement, logic and flow rows | | | not built | | |
 
 The project's own rows guard the design review. They are listed in the
 table below.
 
-| Row | Limit | Corner | Figure | Run |
-|-----|-------|--------|--------|-----|
-| race_gap, word line down to the next decoder input or bitline move | 2 us min | all five | 10.0 us at every corner | pattern bench, CI run |
-| race_precharge, precharge on after the read word line is down | 0 ns min | all five | 2.5 ns at sf, 2.6 to 2.8 ns elsewhere | pattern bench, CI run |
-| wake_readback, wrong bits after sleep and wake | 0 | all five | 0 at every corner | pattern bench, CI run |
-| powerup_vddp_current, VDDP current with VDDA absent | 1 uA max | tt | 0.030 uA | powerup bench, CI run |
-| powerup_shifter, settled shifter output | 100 mV max | tt | 0.04 uV (241 mV peak during the first VDDP ramp) | powerup bench, CI run |
-| shifter_rest_high, shifter output after an unrelated VDDP edge | 90 % of VDDP min | all five | at least 99.99 % at every corner | shifter_rest bench, CI run |
-| shifter_rest_mirror, mirror node below VDDP at rest | 10 mV max | all five | 0.24 mV at fast, at most 0.01 mV elsewhere | shifter_rest bench, CI run |
+| Row | Limit | Corner | Figure | Source | Run |
+|-----|-------|--------|--------|--------|-----|
+| race_gap, word line down to the next decoder input or bitline move, signed | 2 us min | all five | 10.0 us at tt, fast, sf and fs; not measured at slow (run stopped) | extracted | pattern bench, CI run |
+| race_precharge, precharge on after the read word line is down | 0 ns min | all five | 1.6 ns at sf, 1.8 at fast, 2.1 at tt, 2.9 at fs, 3.1 at slow | extracted | pattern bench, CI run |
+| wake_readback, wrong bits after sleep and wake | 0 | all five | 0 at tt, fast, sf and fs; not reached at slow | extracted | pattern bench, CI run |
+| wake_inrush, peak VDDP current at wake | 2 mA max | all five | 1.02 mA at fast, 0.89 at sf, 0.67 at tt, 0.44 at fs; not reached at slow | extracted | pattern bench, CI run |
+| wake_time, wake edge to VDDPG at 90 % | 500 ns max | all five | 19.4 to 30.4 ns; not reached at slow | extracted | pattern bench, CI run |
+| read_worst, slowest of 256 cells, word line to shifter output | 4.5 us max | slow | 0.633 us (16 columns of 16 cells with mismatch) | schematic | read_worst bench, CI run |
+| powerup_vddp_current, VDDP current with VDDA absent | 1 uA max | tt | not measured: the run stops at 16.34 us with VDDA rising and VDDP at 0 V (design notes 4.19) | extracted | powerup bench, CI run |
+| powerup_shifter, settled shifter output | 100 mV max | tt | not measured, as above | extracted | powerup bench, CI run |
+| shifter_rest_high, shifter output after an unrelated VDDP edge | 90 % of VDDP min | all five | at least 99.99 % at every corner | schematic | shifter_rest bench, CI run |
+| shifter_rest_mirror, mirror node below VDDP at rest | 10 mV max | all five | 0.24 mV at fast, at most 0.01 mV elsewhere | schematic | shifter_rest bench, CI run |
+| core_read, slowest column of the drawn core | 1000 ns max | tt, slow, fast | 8.1 ns at tt, 94.5 ns at slow, 3.9 ns at fast | extracted | core_read bench (signoff/urbal_core.toml), CI run |
+
+The drawn core is signed off by its own configuration, signoff/urbal_core.toml:
+zero DRC errors in the kit's deck, an LVS match of 2,640 devices and 83
+ports, an area of 10,821 um2 and 2,160 fF of wiring. The kit rules that the
+deck does not judge (LU.b and the wide-metal spacings) are measured by
+scripts/layout_rules.py, which `make rules` runs in CI: the worst substrate
+tie is 4.71 um from its diffusion against 20 um.
+
+Two planted faults are run by `signoff run`. A bit cell whose right pull-up
+has its gate on its own drain must fail hold_snm, and a core layout without
+the via from a read bitline to its sense gate must fail LVS.
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints. The CPU time, time points and Newton iterations of every bench are
@@ -102,7 +112,7 @@ edge of CLK. The ports are listed below.
 | REN | in | read request |
 | ADDR[3:0] | in | word address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, valid within the high phase of a read and held until the next read |
+| DOUT[15:0] | out | read data, final by the access time and held until the output hold after the next read's edge |
 | VDDA | supply | array, 0.5 to 0.7 V |
 | VDDP | supply | periphery and sequencer, 1.08 to 1.32 V |
 | VSS | supply | common ground |
@@ -114,6 +124,13 @@ edge, then return low before it stops, so that the sequencer samples MEN low.
 The word-line and shifter clamps are released half a cycle after the headers
 turn on, and the first access is allowed one cycle after MEN rises.
 
+DOUT passes through a latch that is transparent in a read's high phase.
+Because the read bitlines start precharged, every DOUT bit first goes high
+and a bit that reads 0 falls again, so a read of 0 after 0 pulses each such
+bit. DOUT must be sampled after the access time. The previous word is held
+for the output hold after a read's rising edge, at least 1.0 ns (access
+bench at fast, CI run).
+
 ## 4. Use
 
 The project needs the `signoff` command, the sign-off of this project, which
@@ -121,7 +138,7 @@ judges every bench against the locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Set-up, on a machine with the IHP SG13G2 kit under PDK_ROOT, Yosys, Icarus
-Verilog and ngspice:
+Verilog, KLayout and ngspice:
 
     python3 -m pip install pytest numpy && make all
 
@@ -144,7 +161,8 @@ The repository is laid out as follows.
 | spice/ | one hand-written subcircuit per block, and the macro |
 | rtl/ | the access sequencer |
 | bench/ | ngspice decks, one per row and per block; bench/stimulus/ is generated by scripts/stimulus.py |
-| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, run table |
+| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, layout rule measurement and picture, run table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests with their cases, and the sequencer test |
-| doc/ | design notes, the design review table and the run table |
+| layout/ | the core layout script, KLayout with the kit's PCells (`make layout`) |
+| doc/ | design notes, the design review table, the run table and the core layout picture |
