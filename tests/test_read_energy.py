@@ -2,9 +2,9 @@
 # test_read_energy.py  known-answer tests of the read energy measure
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import measure
 
 import pytest
 
@@ -18,15 +18,7 @@ def run_energy(tmp_path, vdda, vddp, drop=None):
     for supply, currents in (("A", vdda), ("P", vddp)):
         for k, current in enumerate(currents, start=1):
             signals = signals.replace(f"CURRENT_{supply}_{k}u", f"{current}u")
-    if drop is not None:
-        signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
-    deck = "\n".join(["read energy test", signals, ".tran 5n 16u", ".control", "run", ".endc",
-                      (ROOT / "bench" / "read_energy.sp").read_text(), ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    return measure(tmp_path, "read energy test", signals, "5n 16u", "read_energy.sp", drop)
 
 
 def test_each_pattern_and_supply_voltage(tmp_path):

@@ -2,9 +2,9 @@
 # test_read_glitch.py  known-answer tests of the DOUT glitch count
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -18,15 +18,8 @@ HIGH_AFTER_READ_2 = "0 1.2 10.29u 1.2 10.31u 0 14.21u 0 14.23u 1.2 14.49u 1.2 14
 def run_glitch(tmp_path, wave_3=CLEAN, wave_7=CLEAN, drop=None):
     signals = (CASES / "read_glitch_signals.sp").read_text()
     signals = signals.replace("WAVE_3", wave_3).replace("WAVE_7", wave_7)
-    if drop is not None:
-        signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
-    deck = "\n".join(["read glitch test", signals, ".tran 5n 16u", ".control", "run", ".endc",
-                      (ROOT / "bench" / "read_glitch.sp").read_text(), ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    found = re.findall(r"^glitch_bits = (\S+)$", result.stdout, re.MULTILINE)
-    return float(found[0]) if found else None
+    figures = measure(tmp_path, "read glitch test", signals, "5n 16u", "read_glitch.sp", drop)
+    return figures.get("glitch_bits")
 
 
 def test_clean_reads_count_none(tmp_path):

@@ -2,9 +2,9 @@
 # test_read_timing.py  known-answer tests of the read timing measures
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import measure
 
 import pytest
 
@@ -25,15 +25,7 @@ def run_timing(tmp_path, fall_last=10.79, rise_last=30.49, rise_first=30.195, dr
     signals = (CASES / "read_timing_signals.sp").read_text()
     for mark in sorted(marks, key=len, reverse=True):
         signals = signals.replace(mark, marks[mark])
-    if drop is not None:
-        signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
-    deck = "\n".join(["read timing test", signals, ".tran 5n 40u", ".control", "run", ".endc",
-                      (ROOT / "bench" / "read_timing.sp").read_text(), ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    return measure(tmp_path, "read timing test", signals, "5n 40u", "read_timing.sp", drop)
 
 
 def test_access_takes_the_last_crossing(tmp_path):

@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# spice_run.py  runs a measure include on known signals
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def measure(tmp_path, title, signals, tran, include, drop=None):
+    """Figures printed as 'name = value' by bench/<include> after a transient
+    of the given signals. A source named by drop is left out."""
+    if drop is not None:
+        signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
+    deck = "\n".join([title, signals, f".tran {tran}", ".control", "run", ".endc",
+                      (ROOT / "bench" / include).read_text(), ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
