@@ -2,9 +2,9 @@
 # test_inrush.py  known-answer tests of the wake inrush measure
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -36,13 +36,11 @@ def measure(tmp_path, wakes, pulses, ramps, end=50e-6):
         ".end",
         "",
     ])
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
+    output = run_deck(tmp_path, deck)
     figures = {}
     for name in ("wake_peak_ma", "wake_ns"):
-        found = re.findall(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
-        assert len(found) == 1, result.stdout + result.stderr
+        found = printed(output, name)
+        assert len(found) == 1, output
         figures[name] = float(found[0])
     return figures
 

@@ -2,9 +2,9 @@
 # test_races.py  known-answer tests of the word-line race measure
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,12 +61,10 @@ def deck(wwl3_fall, rwl5_fall, aq0_move, aq1_move, drop=()):
 
 
 def measure(tmp_path, **waves):
-    (tmp_path / "deck.sp").write_text(deck(**waves))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
+    output = run_deck(tmp_path, deck(**waves))
     figures = {}
     for name in ("gap_us", "pch_margin_ns"):
-        found = re.findall(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
+        found = printed(output, name)
         figures[name] = float(found[0]) if found else None
     return figures
 

@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from spice_run import printed, run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -33,11 +35,7 @@ def run_check(tmp_path, word0, word1, drop=None, low_drop_us=39.8):
         ".end",
         "",
     ])
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    found = re.findall(r"^errors = (\S+)$", result.stdout, re.MULTILINE)
-    return found
+    return printed(run_deck(tmp_path, deck), "errors")
 
 
 def test_all_bits_right(tmp_path):

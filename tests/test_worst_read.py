@@ -2,9 +2,9 @@
 # test_worst_read.py  known-answer tests of the worst-cell read measure
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
 from pathlib import Path
+
+from spice_run import printed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,12 +49,10 @@ def deck(delays, drop=()):
 
 
 def measure(tmp_path, delays, drop=()):
-    (tmp_path / "deck.sp").write_text(deck(delays, drop))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
+    output = run_deck(tmp_path, deck(delays, drop))
     figures = {}
     for name in ("t_worst_us", "t_best_us", "worst_row", "worst_column"):
-        found = re.findall(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
+        found = printed(output, name)
         figures[name] = float(found[0]) if found else None
     return figures
 
