@@ -15,33 +15,24 @@ TOP       := build/top
 all: seq macro-top stimulus layout
 
 # ----------------------------------------------------------------------------
-# Sequencer: synthesis, SPICE netlist, d_cosim and XSPICE forms
+# Sequencer: synthesis and SPICE netlist
 # ----------------------------------------------------------------------------
 
-seq: $(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_xspice.sp $(SEQ)/urbal_seq.vvp
+seq: $(SEQ)/urbal_seq.sp
 
 $(SEQ)/urbal_seq.json $(SEQ)/urbal_seq.v: rtl/urbal_seq.sv scripts/synth_seq.tcl
 	mkdir -p $(SEQ)
 	SEQ_OUT=$(SEQ) TMPDIR=/tmp yosys -c scripts/synth_seq.tcl > $(SEQ)/yosys.log 2>&1 \
 	  || (tail -20 $(SEQ)/yosys.log; exit 1)
 
-$(SEQ)/urbal_seq.sp $(SEQ)/urbal_seq_cosim.sp $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_seq_xspice.sp: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) \
-	  --spice $(SEQ)/urbal_seq.sp --cosim $(SEQ)/urbal_seq_cosim.sp --vvp $(SEQ)/urbal_seq.vvp \
-	  --pins $(SEQ)/urbal_seq_pins.v --xspice $(SEQ)/urbal_seq_xspice.sp
+$(SEQ)/urbal_seq.sp: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) --spice $@
 
 # Functional cell models come from the Liberty file, because Icarus can't
 # read the specify blocks of the kit's own Verilog.
 $(SEQ)/sg13g2_cells.v: $(LIBERTY)
 	mkdir -p $(SEQ)
 	yosys -q -p "read_liberty -ignore_miss_func $(LIBERTY); write_verilog -noattr $@"
-
-$(SEQ)/timescale.v:
-	mkdir -p $(SEQ)
-	echo '`timescale 1ns / 10ps' > $@
-
-$(SEQ)/urbal_seq.vvp: $(SEQ)/timescale.v $(SEQ)/urbal_seq_pins.v $(SEQ)/urbal_seq.v $(SEQ)/sg13g2_cells.v
-	iverilog -g2012 -s urbal_seq_pins -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Macro as top-level blocks
@@ -109,7 +100,7 @@ test: test-python test-seq
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-seq: seq
+test-seq: seq $(SEQ)/sg13g2_cells.v
 	mkdir -p build/test
 	iverilog -g2012 -o build/test/tb_seq_rtl.vvp tests/seq/tb_urbal_seq.sv rtl/urbal_seq.sv
 	vvp -n build/test/tb_seq_rtl.vvp | tee build/test/tb_seq_rtl.log
