@@ -10,7 +10,7 @@ PYTHON    ?= python3
 SEQ       := build/seq
 TOP       := build/top
 
-.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings run-table clean
+.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings dc-path run-table clean
 
 all: seq macro-top stimulus layout
 
@@ -132,6 +132,15 @@ crossings: seq
 	  signoff sim signoff/urbal.toml $(CROSS_BENCHES) --corner $$skew -j 2 \
 	    --at vdd=0.7 --at vddp=1.08 --at temp=-20 --out build/crossings/$$skew-high-cold; \
 	done
+
+# DC path of every node, outside CI
+# Each block in each state at the slow corner, twice, with the node shunts
+# at 1 Tohm and 1000 Tohm. The list of nodes that only the shunts hold is
+# left in build/dc_path.log.
+dc-path: seq
+	mkdir -p build
+	$(PYTHON) -u scripts/dc_path.py --corner slow --out build/dc_path > build/dc_path.log; \
+	  status=$$?; cat build/dc_path.log; exit $$status
 
 # The run table from the logs of the last signoff run; RUN names that run
 # and WALL gives its wall time in seconds.
