@@ -7,8 +7,9 @@
 Every ngspice log below ROOT (ROOT/.../BENCH/RUN/run.log, where RUN is a
 corner, optionally with a _sample_N suffix) is read for the lines that
 `rusage totiter traniter tranpoints trantime` prints. Runs of one bench at
-one corner are summed. A log with only some of those lines, or a value that
-is not a number, fails the script. A log with none of them (a DC bench) is
+one corner are summed, and so are the transient runs of one log (the
+power-up bench runs one for each supply order). A log with only some of
+those lines, or a value that is not a number, fails the script. A log with none of them (a DC bench) is
 listed by name below the table.
 """
 
@@ -32,17 +33,21 @@ class LogError(Exception):
 def read_log(path):
     text = path.read_text(errors="replace")
     found = {}
+    counts = {}
     for key, label in FIELDS.items():
         matches = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if not matches:
             continue
         try:
-            found[key] = float(matches[-1])
+            found[key] = sum(float(match) for match in matches)
         except ValueError:
-            raise LogError(f"{path}: '{label}' is not a number: {matches[-1]}")
+            raise LogError(f"{path}: '{label}' is not a number: {matches}")
+        counts[key] = len(matches)
     if found and len(found) != len(FIELDS):
         missing = [FIELDS[key] for key in FIELDS if key not in found]
         raise LogError(f"{path}: missing {', '.join(missing)}")
+    if len(set(counts.values())) > 1:
+        raise LogError(f"{path}: the statistics lines come in unequal numbers")
     return found or None
 
 

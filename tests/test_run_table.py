@@ -85,3 +85,15 @@ def test_document_names_its_run(tmp_path):
     assert "from the logs of a test run." in result.stdout
     assert "47 CPU minutes in all" in result.stdout
     assert "10 minutes of wall time" in result.stdout
+
+
+def test_two_runs_in_one_log_add_up(tmp_path):
+    place(tmp_path, "powerup", "tt", "two_runs.log")
+    body = rows(table(tmp_path).stdout)
+    assert body[1] == ["powerup", "tt", "1", "300", "1500", "4500"]
+
+
+def test_unequal_statistics_fail(tmp_path):
+    place(tmp_path, "powerup", "tt", "two_runs_cut.log")
+    result = table(tmp_path)
+    assert result.returncode != 0
