@@ -64,10 +64,13 @@ PERIOD_all_words := 4e-6
 PERIOD_retention := 20e-6
 STIMULI := $(patsubst PERIOD_%,bench/stimulus/%.sp,$(filter PERIOD_%,$(.VARIABLES)))
 
-stimulus: $(STIMULI)
+stimulus: $(STIMULI) bench/stimulus/powerup.sp
 
 bench/stimulus/%.sp: scripts/stimulus.py
 	$(PYTHON) scripts/stimulus.py $* --period $(PERIOD_$*) --out $@
+
+bench/stimulus/powerup.sp: scripts/power_up_states.py
+	$(PYTHON) scripts/power_up_states.py --start 0.1 --out $@
 
 # ----------------------------------------------------------------------------
 # Core layout and the kit rules the sign-off deck leaves out
