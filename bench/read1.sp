@@ -405,7 +405,10 @@ save v(vdda) v(vddp) v(pch_b) v(xcore.rbl0) v(xcore.rbl1) v(xcore.rbl2) v(xcore.
 * ----------------------------------------------------------------------------
 * Read 1, lowest bitline over 5 us
 * ----------------------------------------------------------------------------
-tran 5n 5.6u
+* The bitline falls only by leakage after the release, so a 50 ns bound on
+* the step gives the margin of a 5 ns bound to within 0.04 mV (four samples
+* at fast) with a sixth of the time points.
+tran 50n 5.6u
 rusage totiter traniter tranpoints trantime
 let vp = v(vddp)[0]
 let half_p = vp/2
