@@ -36,7 +36,10 @@ XLN0 db0 out0 0     0     sg13_lv_nmos w=0.55u l=0.13u ng=1
 CWIRE0 out0 0 5f $ wire estimate 25 um
 
 .options method=gear reltol=1e-4
-.ic v(out)=0 v(xshift.y)=0 v(xshift.yb)={vddp} v(xshift.mir)={vddp}
+* MIR is left to the operating point. Started at VDDP it had not settled by
+* the low-state window at tt, slow and sf, which then read 0.23 nA at tt
+* against 1.97 nA settled.
+.ic v(out)=0 v(xshift.y)=0 v(xshift.yb)={vddp}
 
 .control
 save v(in) v(out) v(vdda) v(vddp) i(vdda) i(vddp) i(vddp0) v(out0)
