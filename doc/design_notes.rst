@@ -87,6 +87,87 @@ the rising delay at slow fell from 388 to 216 ns. The price is the settled
 VDDP current of the low state, which is also the sleep state: 40.0 nA at
 fast and 30.5 nA at fs, against 34.4 and 15.2 nA before (level_shifter bench).
 
+2.6 Level shifter mirror at rest
+--------------------------------
+In the low state (input low, as in idle, sleep and a read of 1) the branch
+switch XMP5 joins MIR to CUT while the input stack is off. The pair was held
+only by the diode XMP3 carrying the stack's leakage, and XMP4, with its drain
+at VDDP, copied that current into Y about eight times over (29.5 nA from
+3.7 nA at fast, operating point of the shifter alone). MIR rested 110 to
+250 mV below VDDP. The dc-path check at slow listed MIR, CUT, STK and KEEP of
+every shifter whenever the input was low, 224 nodes over the four states.
+Note that the level_shifter bench reads its low-state current within 2 us of
+an initial condition that puts MIR at VDDP, and at tt, slow and sf MIR has
+not settled by then. The settled figure at tt was 1.97 nA rather than
+0.23 nA, and 16 shifters at that figure give the 31.1 nA that the hold bench
+found in the shifters.
+
+A tie of CUT to VDDP while OUT is low was tried, through a minimum PMOS
+switch (XMPS, gate OUT) and a weak PMOS (XMPW, 0.15/1.0 um) whose gate sits
+on VDDA. XMP5 carries the tie on to MIR, so the mirror rests with no gate
+drive, and MIR stays within 0.7 mV of VDDP at fast. During a rise XMPW conducts only
+until OUT goes high. With its gate on VDDA it draws 5 to 7 % of the stack
+current at tt, slow, fast and fs, and 58 % at sf, where VDDP is high and VDDA
+low. The upper keeper device XMPL had its gate on VSS instead of YB, so KEEP
+was tied to VDDP in both states. Its gate is at 0 V in the high state as
+before, so the keeper's strength is unchanged.
+
+Three other forms were tried. A pull-up on MIR itself (0.15 um wide, 1 to
+4 um long, gate on VDDA or VSS) never let the shifter rise at slow, because
+XMP5 is nearly starved there during a rise and the pull-up took the current
+that the diode needed. A single keeper device of 3 or 4 um in place of the
+stack put its whole channel on Y and slowed the rise at tt from 4.1 to 4.6
+and 5.0 ns. XMPW at 0.15/5.0 um passed every block bench with the same
+delays, but the energy run at tt stopped with a time step too small at
+14.015 us (trouble reported at the bench's VIO source), the output edge of
+the first read of 0. A cut of that run to 14.03 us stopped at the same point
+with the keeper unchanged, and ran through with XMPW at 1.0 um (3,887 time
+points, 590 CPU seconds). The same cut under ngspice's Sparse solver had not
+reached the stop after 38 minutes and was ended.
+
+The figures below are from the schematic, before and after the tie.
+Delays come from the level_shifter bench and the output level and mirror
+drop from the shifter_rest bench, each run by signoff sim at its corner.
+Settled currents are operating points of the level_shifter bench netlist,
+with the latch input as load. Each cell gives the figure before the change,
+then after it.
+
+======  =========  =========  =============  ==============  =============
+corner  rise (ns)  fall (ns)  VDDP low (nA)  VDDP high (nA)  MIR drop (mV)
+======  =========  =========  =============  ==============  =============
+tt      4.1 / 4.1  2.9 / 2.7  1.97 / 0.22    0.30 / 0.30     167 / 0.0
+slow    217 / 208  8.5 / 8.3  0.070 / 0.009  0.019 / 0.019   221 / 0.0
+fast    1.3 / 1.3  2.0 / 1.9  40.0 / 13.5    14.9 / 15.6     115 / 0.7
+sf      8.4 / 8.5  5.3 / 5.1  0.30 / 0.11    0.17 / 0.18     110 / 0.0
+fs      4.2 / 4.1  4.3 / 4.1  30.5 / 3.5     3.98 / 3.99     249 / 0.6
+======  =========  =========  =============  ==============  =============
+
+The VDDA current stays below 0.5 nA in either state at every corner, and
+shifter_rest still gives 100 % output level and at most 0.24 mV of resting
+drop at every corner. The hold bench at tt gave 23.2 nA from VDDP against
+51.2 nA before, 3.05 nA of it in the shifters against 31.1 nA, with no wrong
+bit. The energy bench at tt gave 3.38 pJ for the worst read (0x0000 after
+0x0000) against 3.47 pJ, and the shifters' share of that read falls from
+0.85 to 0.76 pJ.
+
+The dc-path check at slow then listed STK alone, 8.8 mV apart between its two
+runs. Its level is set by the leakage of the two off devices, a few pA at
+slow, and that leakage balance is what gives the stack its effect. Tying STK
+to VSS would leave XMN1 alone across VDDP (12.0 nA at fast against 3.7 nA),
+and tying it to VDDA would leave XMN0 alone across VDDA (9.1 nA at fast), so
+STK stays listed. What remained at fast and fs is the off leakage of single
+devices across VDDP (XMP4, XMN6 and XMP7 in the low state, and XMN2 with the
+two clamps in the high state), so even with the tie the block missed its
+1 nA budget there (13.5 and 3.5 nA). The power-up bench at fast gave
+1.29 uA with VDDA absent against 1.71 uA.
+
+The tie is not kept. With it the access bench at slow on the extracted core
+stopped with a time step too small at 100.287 us, 0.287 us after the read
+edge of word 2, where the shifter as built runs through (0.253 us in the CI
+run). That is the stall of note 4.20, which the tie's fight with XMN1 makes
+worse at slow. The shifter is unchanged, and the figures of this note are
+the third recorded attempt at its settled current.
+
 3. Periphery
 ============
 
@@ -324,18 +405,6 @@ whole-macro benches now hold the macro's body at their own level (make
 macro-top), as the energy bench already did for its per-block charge, and
 the stimulus writes the cells' initial states from xcore.
 
-5. Layout
-=========
-
-5.1 Core read bench on the extracted core
------------------------------------------
-The first core read bench saved only the word line, the bitline and the
-sense outputs, so its thresholds, taken from the supplies, were undefined at
-every corner. With the supplies saved, the slow corner ran past its
-10-minute limit with ngspice's default solver (about 0.3 s an iteration at
-slow against 0.05 s at tt). With KLU, as in the macro configuration, the
-slow corner takes about 60 CPU seconds.
-
 4.18 Pattern at slow on the extracted core
 ------------------------------------------
 In the sign-off run of 4b77f9d the pattern bench at slow stopped with a time
@@ -350,11 +419,278 @@ same extracted core, ran through (0.253 us). The cause is not isolated.
 
 4.19 Power-up with the transistor sequencer
 -------------------------------------------
-With the sequencer as transistors the power-up bench stops with a time step
-too small at 16.34 us (node xmacro_a.xseq.n91), in the macro whose VDDA is
-rising (0.38 V at that time) while its VDDP is at 0 V, so every node of its
-sequencer is held only by leakage to an unpowered rail (sign-off run of
-4b77f9d, 110 CPU seconds to the stop in a later run alone). Two runs varied
-one thing each. A 1 Tohm shunt on every node stopped at the same time, and
-so did ngspice's Sparse solver in place of KLU, which rules out the pivot
-reuse of note 4.11. The cause is not isolated, and the bench is unchanged.
+The first power-up bench held two macros, one for each supply order, and
+stopped with a time step too small at 16.34 us in the macro whose VDDA was
+rising while its VDDP was at 0 V (sign-off run of 4b77f9d). ngspice named
+xmacro_a.xseq.n91, but that is only the first unknown of that macro in the
+matrix order, which ngspice names whenever the whole solution fails at once
+(note 4.20). A 1 Tohm node shunt and the Sparse solver each stopped at the
+same time.
+
+Without mismatch every cell of a ramping array sits balanced, and the saved
+nodes showed the cells of one column leaving mid-rail together at the stop.
+A start of 50 mV on one node of each cell, from a fixed seed, took the
+VDDA-first macro through its ramp (cut to 30 us, 663 time points). In the
+VDDP-first order the start had decayed to about 20 mV by the time VDDA
+rose, because leakage to the unpowered rail drains it, and every row's VGND
+followed VDDA to within 30 mV, so the cells had no gain to resolve. That
+order stopped during the VDDA ramp with the start at 100 mV (115.8 us, two
+macros, 27.9 CPU minutes), with VDDA 40 us after VDDP (55.1 us, one macro),
+and with a mismatch draw in place of the start (two samples, both orders
+stopped during their VDDA ramp). On the schematic core, with no start, the
+first ramp stopped at 15.1 us.
+
+The bench now holds one macro and runs twice (alterparam). The first run
+brings VDDP up and holds VDDA at 0 V, which is the state the VDDA-absent
+rows judge, and the second brings VDDA up with the 100 mV start and VDDP 40
+us later. VDDA rising after VDDP is not simulated. At tt the two runs took
+383 and 483 time points and 119 CPU seconds, and gave 0.059 uA with VDDA
+absent, 0.053 uA with both supplies up and a shifter output of at most
+4e-5 mV (signoff sim at tt, extracted core, commit 68a98c6). The same
+bench gave 1.71 uA at fast, against the project's 1 uA, 0.026 uA at sf and
+0.60 uA at fs. At slow the first run stopped at 13.7 us during the VDDP
+ramp, and with a 50 ns step it ran through (0.0088 uA) while the second
+stopped at 19.7 us during the VDDA ramp. The slow stops are not explained.
+
+4.20 Shifter rise at slow
+-------------------------
+The stop of note 4.18 lies in the level shifters, not in the sequencer.
+ngspice names the first node, in matrix order, that fails its convergence
+test, and xseq.n91 is the first unknown of every whole-macro deck (it heads
+the initial transient solution). It is named whenever the whole solution
+fails at once, and it was named again when an operating point failed
+outright (run 3 below). In the power-up bench xmacro_a.xseq.n91 is the first
+unknown of the second macro, so the name in note 4.19 points to that macro
+and not to a node in it.
+
+A cut of the pattern stimulus (wake, write 0xAAAA to word 9, read word 9)
+stops the same way at slow, 0.293 us after the read edge. With every node
+saved from that edge, the eight shifters that rise (the columns that read 0)
+showed the cause. XMN1 turns the mirror on about 95 ns after the edge, and
+XMP5, whose gate is Y, then starves the branch as Y rises. Y crept from 0.35
+to 0.47 V, the output buffer's trip, over 150 ns with no device driving it,
+because XMN2, the keeper and the clamp were off and XMP4 was nearly off. MIR
+sat 0.35 V below VDDP between devices that were off, and YB pulled the
+keeper's inner node KEEP to -0.11 V. The run stopped as the keeper and XMPR
+took over. The shifter alone stalls the same way at slow (level_shifter
+bench, schematic, 216 ns rise against 4.1 ns at tt). KEEP also has no DC
+path of its own in the low state at slow. The bench's 1 Tohm shunt sets it
+to 0.03 V, where the shifter alone without the shunt rests at 1.04 V
+(operating point at slow, schematic).
+
+The runs are listed below. Each is the pattern bench at slow on the extracted
+core of b8886d9 with the cut stimulus, unless its row says otherwise. CPU
+seconds are ngspice's transient figure, or the process time where no
+transient began.
+
+===  ===============================  ===============================  ======  ==========  =====
+Run  Change                           Result                           Points  Iterations  CPU s
+===  ===============================  ===============================  ======  ==========  =====
+1    none                             stop at 60.2933 us, xseq.n91     1,594   14,810      573
+2    Sparse in place of KLU           operating point unfinished       none    none        1,092
+3    shunt of 100 Tohm                operating point failed           none    none        488
+4    XMN5                             0 wrong bits of 16               2,051   8,816       367
+5    XMN5, read of word 0             0 wrong bits of 16               1,997   8,355       339
+6    XMN5, whole stimulus             stop at 120.098 us, xseq.n91     3,095   25,456      1,296
+7    XMN5, whole stimulus at tt       0 wrong bits of 128              11,005  41,963      1,880
+8    XMPL gate at VSS                 stop at 60.2698 us, xseq.x2.b    1,592   14,820      585
+===  ===============================  ===============================  ======  ==========  =====
+
+Run 2 was still in gmin stepping when it was stopped. Run 3 failed gmin and
+source stepping with a singular matrix at a cell pull-down, so the slow
+corner needs the 1 Tohm shunt of note 4.10.
+
+XMN5 (0.15/0.13 um, gate YB) was placed beside XMP5, so the mirror drives Y
+until the buffer has switched. It took the cut through at 4.3 iterations a
+point instead of 9.3. At tt the whole pattern run gave 0 wrong bits of 128,
+a race gap of 10.0 us and a precharge margin of 2.1 ns as in the CI run, a
+wake peak of 0.667 mA and a wake time of 23.8 ns, in 11,005 time points
+against 11,121. The whole stimulus at slow then stopped at the first read
+of 0, 98 ns after its edge. XMN5 also cuts the branch on the fall of YB
+before the weak keeper holds Y, which is negative feedback through the
+buffer. At sf the output crossed VDDP/2 three times on one rise, and at slow
+Y rested near the trip for about 10 ns, so XMN5 is not kept. Giving KEEP a
+path to VDDP (run 8) moved the stop by 23 ns. Sizing does not remove the
+stall either, as the level_shifter bench at slow and sf shows below
+(schematic).
+
+=====================  ===========  ===========  ========================
+Shifter                Rise, slow   Fall, slow   At sf
+=====================  ===========  ===========  ========================
+as built               216 ns       8.5 ns       rise 8.4 ns, fall 5.3 ns
+XMN5                   12.3 ns      8.5 ns       rise rings
+XMN6 0.60 um wide      202 ns       8.9 ns       not run
+keeper 1.00 um long    212 ns       9.9 ns       no fall
+keeper 0.50 um long    210 ns       no fall      no fall
+=====================  ===========  ===========  ========================
+
+Every branch switch tried here cuts the mirror as the output rises, and the
+keeper that must then hold Y is kept weak by the fall at sf. Y therefore
+crosses the buffer's trip undriven at slow, which is a fault of the
+shifter's topology. The stop stays open and the shifter is unchanged.
+
+A fourth attempt gated XMP5 by OUT instead of Y, so the branch is cut only
+once the output buffer has switched. The rise at slow fell from 216 to 15.5
+ns (level_shifter bench, schematic), but at sf OUT rose to 0.82 V, fell back
+to 0 V and rose again within 1.5 ns, because XMN2 is still on while INB
+falls slowly, and once the branch was cut it pulled Y back below the
+buffer's trip (level_shifter bench at sf, Y and OUT saved). It is not kept.
+The same stall is the likely cause of the access run's stop at slow with
+VDDA 0.7 V and VDDP 1.08 V at -20 C (note 4.22), 127 ns after a read edge.
+
+4.21 Time points of the whole-macro benches
+-------------------------------------------
+The whole-macro benches were timed on a cut of the pattern stimulus (wake,
+writes of words 0 and 6, reads of both, 120 us at 50 kHz) with signoff sim on
+the extracted core, one setting changed at a time. With the configuration's
+options (gear, reltol 1e-4, KLU) the cut took 436 CPU seconds, 3,029 time
+points and 11,500 Newton iterations at tt. Of its 2,473 accepted points, 646
+lie on the 1 ns clock edges, 772 in the 4 ns after them and 238 on the input
+edges 20 ns after each rising edge. The flat stretches at the 0.5 us maximum
+step take about 37 points a cycle.
+
+The runs at tt are listed in the following table. CPU time per iteration
+varied from 38 to 50 ms with the load of the shared machine, so iterations
+are the figure to compare.
+
+===  ===================================  =====  ======  ==========  ==================
+Run  Change from the configuration        CPU s  Points  Iterations  Result
+===  ===================================  =====  ======  ==========  ==================
+1    none                                 436    3029    11500       ran through
+2    reltol 1e-3, clock corners every     158    481     4728        stopped, 20.016 us
+     0.1 ns for 5 ns after the wake edge
+3    reltol 1e-3, clock corners every     281    2017    7474        ran through
+     0.5 ns for 40 ns after the wake
+4    corners on the wake edge only        445    2673    11493       ran through
+5    method trap                          361    2328    9532        ran through
+6    reltol 3e-4, corners every 1 ns      372    2360    9327        ran through
+     for 40 ns after the wake
+7    maximum step 2 us                    501                        stopped by hand
+10   trtol 70, corners as in run 3        391    1998    7805        ran through
+===  ===================================  =====  ======  ==========  ==================
+
+The figures that the cut printed are given in the next table.
+
+===  ==========  =======  =========  =========  =======
+Run  Wrong bits  Gap us   Margin ns  Peak mA    Wake ns
+===  ==========  =======  =========  =========  =======
+1    0 of 32     9.9995   2.11       0.667      23.84
+3    0 of 32     9.99947  1.94       0.650      23.79
+4    0 of 32     9.99951  2.12       0.661      23.84
+5    0 of 32     9.99951  2.13       0.651      23.82
+6    0 of 32     9.9995   2.10       0.655      23.81
+10   0 of 32     9.99947  1.94       0.650      23.80
+===  ==========  =======  =========  =========  =======
+
+Without corners on any edge but the wake edge, 19 % fewer points were
+accepted, but more steps were rejected and each point took more iterations,
+so the cost stayed the same. A 2 us maximum step saved nothing either. The
+tolerances are what count. At reltol 1e-3 the step grew to 3.3 ns while the
+header ramped VDDPG and Newton ran to NaN at 20.0162 us (node xseq.n91), so
+that step needs clock corners every 0.5 ns for 40 ns after each wake edge.
+With them, reltol 1e-3 and trtol 70 at reltol 1e-4 each took a third fewer
+iterations and gave the same figures as each other, so the step size and not
+the Newton tolerance moved them. Both moved the precharge margin by 170 ps
+and the wake peak by 2.6 %, trap moved the wake peak by 2.5 %, and reltol
+3e-4 moved it by 1.9 % for a saving of 19 %. None of these is kept for a
+bench that times an edge or a current.
+
+At slow, reltol 1e-3 stopped at 60.0014 us, the rising edge of the second
+write (node xseq.n91, 460 CPU seconds). trtol 70 passed the wake and both
+writes and stopped 0.159 us after the second read edge, at 100.159 us
+(900 CPU seconds). The configuration's own options stopped earlier on the
+same cut, 63 ns after the first read edge at 80.063 us (700 CPU seconds),
+which is the stop of note 4.18. At fast, trtol 70 ran through with 0 wrong
+bits of 32 (309 CPU seconds, 1,975 points, 7,390 iterations).
+
+The all_words bench, which judges wrong bits only, was tried with trtol 70
+and the wake corners. At tt it took 1,912 CPU seconds, 10,035 time points
+and 46,299 iterations against 3,294, 19,120 and 75,647 in the run table,
+with 0 wrong bits of 256. The retention bench, which also judges wrong bits
+only, read 7 wrong bits of 32 with the same change (447 CPU seconds, 3,135
+points, 11,434 iterations). The 7 were zeros of word 0 that rose during the
+low phase of the first read after the dip. With the wake corners and the
+configuration's trtol it read 0 wrong bits (680 CPU seconds), and so did the
+bench as committed (581 CPU seconds, 4,080 points, 14,897 iterations), so
+the looser step alone made the error. A step that can make a wrong bit can
+also hide one, so neither bench takes the change, and all_words keeps its
+cost.
+
+Every whole-macro bench already holds only the cycles that its rows need. The
+pattern row reads 128 bits through two wakes, all_words writes and reads all
+16 words, access needs a read of 0x0000 after 0xFFFF and the reverse, and the
+read energy row takes the worst of three reads. Only stopped cycles could go,
+at about 40 points each.
+
+The read1 bench bounded its step at 5 ns over a 5.6 us run, 1,189 time
+points a sample, although its bitlines fall only by leakage after the
+precharge release. At a 50 ns bound four samples at fast gave margins
+within 0.035 mV of the 5 ns run (336.574 against 336.562 mV for the lowest)
+in 184 time points and about 9.5 CPU seconds a sample against 62 (signoff
+sim with four samples at fast, extracted core), so the bench now runs at
+50 ns. The access bench keeps its 0.1 us bound. At 0.5 us it gave the same
+figures at tt (15.1 ns, 2.1 % column spread) but stopped at slow 0.25 us
+after the read edge of word 2, the stall of note 4.20, which the 0.1 us
+bound passes.
+
+4.22 Supply crossings
+---------------------
+The crossings pair the array supply at one end of its range with the
+periphery supply at the other: VDDA 0.5 V with VDDP 1.32 V at 85 C (low-hot)
+and VDDA 0.7 V with VDDP 1.08 V at -20 C (high-cold), at each process skew.
+They were run with the make crossings settings (signoff sim with --at) on
+the circuits of b8886d9, extracted core, outside CI. The access bench gave
+the figures below.
+
+=====  =========  ==========  ===========  ===============  ==========  =====
+Skew   Crossing   Access ns   Output hold  Column spread %  Wrong bits  CPU s
+=====  =========  ==========  ===========  ===============  ==========  =====
+tt     low-hot    16.1        1.1 ns       0                0 of 48     571
+tt     high-cold  34.0        1.4 ns       2.2              0 of 48     595
+slow   low-hot    33.6        1.2 ns       0.8              0 of 48     662
+slow   high-cold  stopped     stopped      stopped          stopped     1061
+fast   low-hot    10.1        1.0 ns       0                0 of 48     714
+fast   high-cold  12.5        1.2 ns       0                0 of 48     720
+sf     low-hot    19.2        1.1 ns       0                0 of 48     697
+sf     high-cold  27.8        1.4 ns       1.8              0 of 48     726
+fs     low-hot    14.6        1.1 ns       0                0 of 48     629
+fs     high-cold  48.6        1.4 ns       2.6              0 of 48     671
+=====  =========  ==========  ===========  ===============  ==========  =====
+
+At slow high-cold the access run stopped with a time step too small at
+100.127 us, 127 ns after the read edge of 0x0000, as the shifters rose,
+which is the stall of note 4.20. The pattern bench gave the figures below.
+
+=====  =========  ==========  ========  ==========  =========  =======  =====
+Skew   Crossing   Wrong bits  Gap us    Margin ns   Peak mA    Wake ns  CPU s
+=====  =========  ==========  ========  ==========  =========  =======  =====
+tt     low-hot    0 of 128    10.0      2.0         0.83       24.2     1699
+tt     high-cold  0 of 128    10.0      2.4         0.48       24.9     1798
+slow   low-hot    1 of 128    10.0      2.4         0.70       27.9     1735
+slow   high-cold  stopped     stopped   stopped     stopped    stopped  1244
+fast   low-hot    0 of 128    10.0      1.8         1.02       21.0     1596
+fast   high-cold  0 of 128    10.0      1.9         0.61       20.7     1683
+=====  =========  ==========  ========  ==========  =========  =======  =====
+
+At slow high-cold the pattern run stopped at 140.138 us, 138 ns after the
+read edge of word 6, in the same stall. At slow low-hot bit 3 of word 6
+(0x5555) read 0 in the high phase, as it should, and then DOUT3 rose to
+VDDP 37 ns after the falling edge, within one 0.4 ns step, while the latch
+was closed, its input was steady and the seven other bits that read 0 held
+(the run repeated with DOUT, the shifter outputs and the read bitlines
+saved). A closed latch that leaves its state in one step with every input
+steady points at the solver settling on the other state of a bistable
+circuit, but that has not been shown, and the wrong bit stands. The sf and
+fs pattern runs were not finished before the CI run and are not recorded.
+
+5. Layout
+=========
+
+5.1 Core read bench on the extracted core
+-----------------------------------------
+The first core read bench saved only the word line, the bitline and the
+sense outputs, so its thresholds, taken from the supplies, were undefined at
+every corner. With the supplies saved, the slow corner ran past its
+10-minute limit with ngspice's default solver (about 0.3 s an iteration at
+slow against 0.05 s at tt). With KLU, as in the macro configuration, the
+slow corner takes about 60 CPU seconds.

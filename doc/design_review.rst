@@ -110,12 +110,16 @@ The findings and their covering runs are listed below.
 |     | corner.                                  |        | on every input edge, each bench's limit     |                              |                           |
 |     |                                          |        | from a timed run.                           |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R20 | At slow, pattern and access stopped with | high   | A reset PMOS ties the shifter's mirror node | shifter_rest bench at all    | see section 2             |
-|     | a time step too small at the falling     |        | to VDDP while it rests high, so KLU's pivot | five corners; pattern and    |                           |
-|     | edge after the first read of 0, because  |        | on it holds (design notes 4.11). Sparse ran | access at slow               |                           |
-|     | KLU's pivot on the shifter's mirror node |        | through too, at far more CPU.               |                              |                           |
-|     | collapsed once that node was left to     |        |                                             |                              |                           |
-|     | leakage.                                 |        |                                             |                              |                           |
+| R20 | At slow, pattern and access stopped with | high   | A reset PMOS ties the shifter's mirror node | shifter_rest bench at all    | see section 2 (open)      |
+|     | a time step too small after a read of 0, |        | to VDDP while it rests high (design notes   | five corners; make dc-path   |                           |
+|     | and no run showed that every node of     |        | 4.11). make dc-path solves each block's     | at slow; pattern at slow     |                           |
+|     | every block has a DC path at slow in     |        | operating point at slow in sleep, idle,     |                              |                           |
+|     | every state.                             |        | write and read, with 1 Tohm shunts on a     |                              |                           |
+|     |                                          |        | block lifted 0.5 V and with 1000 Tohm       |                              |                           |
+|     |                                          |        | shunts, and lists every node that moves by  |                              |                           |
+|     |                                          |        | more than 5 mV. The remaining stop is the   |                              |                           |
+|     |                                          |        | shifter's stall at slow (design notes       |                              |                           |
+|     |                                          |        | 4.20).                                      |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R21 | With the sequencer as transistors the    | high   | Every whole-macro bench holds one           | every whole-macro bench      | see section 2             |
 |     | macro stopped at the first input edge,   |        | sequencer, as transistors, inside the       |                              |                           |
@@ -129,8 +133,10 @@ The findings and their covering runs are listed below.
 |     |                                          |        | supply is printed.                          |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R23 | The VDDP header and the precharge PMOS   | medium | Each size now gives its true reason. The    | hold bench at tt and fast    | see section 2             |
-|     | gave minimum length for least leakage,   |        | VDDP header takes 0.5 um against its own    |                              |                           |
-|     | which the length sweep contradicts.      |        | off leakage in sleep.                       |                              |                           |
+|     | gave minimum length for least leakage,   |        | hold bench probes the supply pins of every  |                              |                           |
+|     | which the length sweep contradicts, and  |        | block and prints i_vdda_<block>_na and      |                              |                           |
+|     | retention current was printed for the    |        | i_vddp_<block>_na, which add up to the      |                              |                           |
+|     | whole macro only.                        |        | sources.                                    |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 | R24 | rep_done came from the gated rail into   | medium | rep_done and rwl_busy are clamped low by    | hold bench at fast; powerup  | see section 2             |
 |     | the always-on sequencer with no sleep    |        | the sleep clamp, like the shifter outputs.  | bench                        |                           |
@@ -173,8 +179,10 @@ others from the schematic.
 | R7      | vgnd bench at slow, 30 samples; hold bench   | 8.0 to 12.2 mV drop (earlier vgnd run); 1.79 nA hold current at |
 |         |                                              | tt, 178 nA at fast                                              |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R8      | powerup bench at tt                          | not measured: the run stops at 16.34 us with VDDA rising and    |
-|         |                                              | VDDP at 0 V (design notes 4.19)                                 |
+| R8      | powerup bench at all five corners (signoff   | VDDP current with VDDA absent 0.059 uA at tt, 0.026 at sf, 0.60 |
+|         | sim, commit 68a98c6, extracted core)         | at fs and 1.71 uA at fast (missed); shifter outputs at most     |
+|         |                                              | 0.004 mV; at slow the run stops during the supply ramps (design |
+|         |                                              | notes 4.19)                                                     |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R10     | pattern bench, wake_readback                 | 0 wrong bits of 64 at tt, fast, sf and fs; not reached at slow  |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
@@ -207,10 +215,13 @@ others from the schematic.
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R19     | CI run; the URBAL run table                  | see the run table; the 200 CPU-minute target is missed          |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R20     | shifter_rest bench at all five corners       | mirror node at most 0.24 mV below VDDP, output at least 99.99 % |
-|         |                                              | of VDDP; pattern at slow stopped at 160.28 us in the CI run     |
-|         |                                              | (trouble at the sequencer's clock inverter), a stop not yet     |
-|         |                                              | explained                                                       |
+| R20     | shifter_rest bench at all five corners; make | mirror node at most 0.24 mV below VDDP, output at least 99.99 % |
+|         | dc-path at slow (schematic); pattern at slow | of VDDP. dc-path lists 224 shifter nodes (MIR, CUT, STK, KEEP   |
+|         |                                              | with the input low), RB of every unselected cell storing 0, the |
+|         |                                              | bitlines, gated rails and gated blocks in sleep, and stack      |
+|         |                                              | nodes of the decoders, replicas and kit cells. Pattern at slow  |
+|         |                                              | still stops at 160.28 us in the shifter stall (design notes     |
+|         |                                              | 4.20)                                                           |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R21     | every whole-macro bench                      | one sequencer as transistors in pattern, all_words, access,     |
 |         |                                              | energy, hold, retention and powerup; no XSPICE device in any    |
@@ -220,11 +231,12 @@ others from the schematic.
 |         |                                              | block the sequencer, shifters and DOUT glitch dominate (design  |
 |         |                                              | notes 2.5)                                                      |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R23     | hold bench at tt                             | VDDP retention current 51.2 nA for the whole macro, up from     |
-|         |                                              | 17.3 nA (design notes 2.5 and 3.4); not yet printed per block   |
+| R23     | hold bench at tt, per-block print (signoff   | VDDP 51.2 nA, of which 31.1 nA in the 16 level shifters, 18.4   |
+|         | sim at tt, commit 8b38902, extracted core)   | nA in the sequencer and 0.33 nA in the headers; VDDA 1.79 nA,   |
+|         |                                              | of which 1.59 nA in the core and 0.20 nA in the shifters        |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R24     | hold bench at fast; powerup bench            | 178 nA VDDA and 1.86 uA VDDP in sleep at fast; the powerup      |
-|         |                                              | bench stops (design notes 4.19)                                 |
+| R24     | hold bench at fast; powerup bench            | 178 nA VDDA and 1.86 uA VDDP in sleep at fast; power-up figures |
+|         |                                              | as R8                                                           |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R25     | pattern bench, wake_inrush and wake_time     | peak VDDP wake current 0.44 to 1.02 mA, wake 19.4 to 30.4 ns,   |
 |         |                                              | at tt, fast, sf and fs                                          |

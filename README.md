@@ -55,7 +55,7 @@ whole-macro benches hold one sequencer as transistors.
 | Row | Limit | Corner | Figure | Source | Run |
 |-----|-------|--------|--------|--------|-----|
 | pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; at slow the run stopped with a time step too small at 160.28 us, during the read of word 9 (missed) | extracted | pattern bench, CI run |
-| all_words, wrong bits of 256 | 0 | tt | ALLWORDS | extracted | all_words bench, CI run |
+| all_words, wrong bits of 256 | 0 | tt | 0 | extracted | all_words bench, CI run |
 | access | 5 us max | slow | 0.253 us, the read of 0x0000 (15 ns at tt, 6.7 ns at fast) | extracted | access bench, CI run |
 | column_match, word line to bitline | 10 % max | tt, slow, fast | 2.1 % at tt, 5.8 % at slow, 0 % at fast | extracted | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | schematic | snm bench, CI run |
@@ -77,8 +77,8 @@ table below.
 | wake_inrush, peak VDDP current at wake | 2 mA max | all five | 1.02 mA at fast, 0.89 at sf, 0.67 at tt, 0.44 at fs; not reached at slow | extracted | pattern bench, CI run |
 | wake_time, wake edge to VDDPG at 90 % | 500 ns max | all five | 19.4 to 30.4 ns; not reached at slow | extracted | pattern bench, CI run |
 | read_worst, slowest of 256 cells, word line to shifter output | 4.5 us max | slow | 0.633 us (16 columns of 16 cells with mismatch) | schematic | read_worst bench, CI run |
-| powerup_vddp_current, VDDP current with VDDA absent | 1 uA max | tt | not measured: the run stops at 16.34 us with VDDA rising and VDDP at 0 V (design notes 4.19) | extracted | powerup bench, CI run |
-| powerup_shifter, settled shifter output | 100 mV max | tt | not measured, as above | extracted | powerup bench, CI run |
+| powerup_vddp_current, VDDP current with VDDA absent and with both supplies up | 1 uA max | all five | 0.059 uA at tt, 0.026 at sf, 0.60 at fs; 1.71 uA at fast (missed); at slow the run stops during the supply ramps (design notes 4.19) | extracted | powerup bench, CI run |
+| powerup_shifter, settled shifter output | 100 mV max | all five | at most 0.004 mV at tt, fast, sf and fs; not measured at slow, as above | extracted | powerup bench, CI run |
 | shifter_rest_high, shifter output after an unrelated VDDP edge | 90 % of VDDP min | all five | at least 99.99 % at every corner | schematic | shifter_rest bench, CI run |
 | shifter_rest_mirror, mirror node below VDDP at rest | 10 mV max | all five | 0.24 mV at fast, at most 0.01 mV elsewhere | schematic | shifter_rest bench, CI run |
 | core_read, slowest column of the drawn core | 1000 ns max | tt, slow, fast | 8.1 ns at tt, 94.5 ns at slow, 3.9 ns at fast | extracted | core_read bench (signoff/urbal_core.toml), CI run |
