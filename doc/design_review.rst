@@ -196,8 +196,9 @@ others from the schematic.
 |         | pattern bench                                | move 2 us after gives 2.0 us, a missing waveform gives -1000    |
 |         |                                              | us; 10.0 us in the pattern bench                                |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R14     | pattern bench, race_precharge                | 1.6 ns at sf, 1.8 ns at fast, 2.1 ns at tt, 2.9 ns at fs, 3.1   |
-|         |                                              | ns at slow, with the sequencer as transistors                   |
+| R14     | pattern bench, race_precharge                | 1.6 ns at sf, 1.8 ns at fast, 2.1 ns at tt, 2.9 ns at fs, with  |
+|         |                                              | the sequencer as transistors; not measured at slow, where the   |
+|         |                                              | run stops (design notes 4.20)                                   |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R15     | pattern bench; pattern run with the read     | 0 wrong bits of 128 at tt, fast, sf and fs; 64 wrong bits of    |
 |         | decoder's address pins swapped, tt           | 128 with the pins swapped (earlier run, design notes 4.13)      |
@@ -213,7 +214,10 @@ others from the schematic.
 | R18     | access bench on the extracted core           | column spread from the read word line: 2.1 % at tt, 5.8 % at    |
 |         |                                              | slow, 0 % at fast                                               |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R19     | CI run; the URBAL run table                  | see the run table; the 200 CPU-minute target is missed          |
+| R19     | CI run; the URBAL run table                  | 301 CPU minutes of transient and 55 minutes of wall time on 8   |
+|         |                                              | cores, inside the 330 ceiling; the 200 CPU-minute target is     |
+|         |                                              | missed, mostly by pattern at five corners (about 31 each) and   |
+|         |                                              | all_words (52), design notes 4.21                               |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R20     | shifter_rest bench at all five corners; make | mirror node at most 0.24 mV below VDDP, output at least 99.99 % |
 |         | dc-path at slow (schematic); pattern at slow | of VDDP. dc-path lists 224 shifter nodes (MIR, CUT, STK, KEEP   |

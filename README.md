@@ -60,7 +60,7 @@ whole-macro benches hold one sequencer as transistors.
 | column_match, word line to bitline | 10 % max | tt, slow, fast | 2.1 % at tt, 5.8 % at slow, 0 % at fast | extracted | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | schematic | snm bench, CI run |
 | read1_margin, min of 20 samples | 50 mV min | fast | 332.4 mV | extracted | read1 bench, CI run |
-| hold_current | 30 nA max | tt | 1.79 nA (VDDP 51.2 nA) | extracted | hold bench, CI run |
+| hold_current | 30 nA max | tt | 1.79 nA, 1.59 nA of it in the core (VDDP 51.2 nA, 31.1 nA of it in the level shifters and 18.4 nA in the sequencer) | extracted | hold bench, CI run |
 | read_energy, worst of three patterns | 3 pJ max | tt | 3.47 pJ for 0x0000 after 0x0000, missed (0.36 pJ VDDA, 3.11 pJ VDDP); 3.12 pJ for 0 after 1, 1.85 pJ for 1 after 0 | extracted | energy bench, CI run |
 | hold_current_fast (stretch) | 150 nA max | fast | 178 nA, missed (VDDP 1.86 uA) | extracted | hold bench, CI run |
 | retention_dip (stretch) | 0 bits | tt | 0, met (VDDA down to 300 mV) | extracted | retention bench, CI run |
@@ -72,7 +72,7 @@ table below.
 | Row | Limit | Corner | Figure | Source | Run |
 |-----|-------|--------|--------|--------|-----|
 | race_gap, word line down to the next decoder input or bitline move, signed | 2 us min | all five | 10.0 us at tt, fast, sf and fs; not measured at slow (run stopped) | extracted | pattern bench, CI run |
-| race_precharge, precharge on after the read word line is down | 0 ns min | all five | 1.6 ns at sf, 1.8 at fast, 2.1 at tt, 2.9 at fs, 3.1 at slow | extracted | pattern bench, CI run |
+| race_precharge, precharge on after the read word line is down | 0 ns min | all five | 1.6 ns at sf, 1.8 at fast, 2.1 at tt, 2.9 at fs; not measured at slow (run stopped) | extracted | pattern bench, CI run |
 | wake_readback, wrong bits after sleep and wake | 0 | all five | 0 at tt, fast, sf and fs; not reached at slow | extracted | pattern bench, CI run |
 | wake_inrush, peak VDDP current at wake | 2 mA max | all five | 1.02 mA at fast, 0.89 at sf, 0.67 at tt, 0.44 at fs; not reached at slow | extracted | pattern bench, CI run |
 | wake_time, wake edge to VDDPG at 90 % | 500 ns max | all five | 19.4 to 30.4 ns; not reached at slow | extracted | pattern bench, CI run |
