@@ -84,7 +84,8 @@ Cdout15 dout15 0 10f
 * run, 30 to 60 us) and over the last 15 us with both supplies up (second
 * run, 65 to 80 us). The shifter outputs are judged over the same windows,
 * and their peak during the ramp of VDDP with VDDA absent is printed as
-* well. A failed measure leaves 1 A or 10 V, which fails the row.
+* well. A failed measure, or a run that stopped before its window ended,
+* leaves 1 A or 10 V, which fails the row.
 
 .control
 save i(VDDP) vddp vdda ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15
@@ -105,6 +106,13 @@ while b < 16
   let ls_max = max(ls_max, top)
   let ls_ramp = max(ls_ramp, ramp)
   let b = b + 1
+end
+
+* ngspice measures a window past the last point as if it ended there, so a
+* run that stopped early is failed here.
+if time[length(time) - 1] < 60u
+  let i_vddp_absent_ua = 1e6
+  let ls_max = 10
 end
 
 * The second run starts a new plot, so the figures so far wait in variables.
@@ -131,6 +139,11 @@ while b < 16
   meas tran top max v(ls$&b) from=65u to=80u
   let ls_max = max(ls_max, top)
   let b = b + 1
+end
+if time[length(time) - 1] < 80u
+  let i_vddp_settled_ua = 1e6
+  let i_vddp_ua = 1e6
+  let ls_max = 10
 end
 let ls_max_mv = ls_max * 1000
 let ls_ramp_mv = ls_ramp * 1000

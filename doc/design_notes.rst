@@ -451,6 +451,10 @@ bench gave 1.71 uA at fast, against the project's 1 uA, 0.026 uA at sf and
 0.60 uA at fs. At slow the first run stopped at 13.7 us during the VDDP
 ramp, and with a 50 ns step it ran through (0.0088 uA) while the second
 stopped at 19.7 us during the VDDA ramp. The slow stops are not explained.
+ngspice measures a window that lies past the last point of a stopped run as
+if the window ended there, and the stopped run at slow printed 0 uA. The
+bench now prints 1e6 uA and 10000 mV for a run that ends before its window
+does (signoff sim at slow, after the CI run of a1ce57d).
 
 4.20 Shifter rise at slow
 -------------------------
