@@ -15,9 +15,10 @@ edge, as a system's flip-flops would drive them.
 """
 
 import argparse
-import random
 import sys
 from dataclasses import dataclass
+
+from power_up_states import states
 
 HOLD = 20e-9
 EDGE = 1e-9
@@ -236,14 +237,7 @@ def main(argv):
     # and 256 cells resolving together stall the transient. Power-up contents
     # come from a fixed seed instead.
     lines += ["", "* Power-up contents of the array"]
-    power_up = random.Random(1)
-    for row in range(16):
-        for column in range(16):
-            cell = f"xcore.xarray.xc{row}_{column}"
-            if power_up.random() < 0.5:
-                lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}")
-            else:
-                lines.append(f".ic v({cell}.q)={{vdd}} v({cell}.qb)=0")
+    lines += states("{vdd}")
     lines += ["", "* Inputs through kit buffers on the bench's VDDP (node vio)"]
     for signal in SIGNALS:
         lines.append(f"Vsrc_{signal} src_{signal} 0 PWL({pwl(points[signal], end)})")
