@@ -5,7 +5,8 @@
 """Collect the simulator's own run statistics from a sign-off build folder.
 
 Every ngspice log below ROOT (ROOT/.../BENCH/RUN/run.log, where RUN is a
-corner, optionally with a _sample_N suffix) is read for the lines that
+corner, optionally with a _sample_N suffix, and for a command bench each
+ROOT/.../BENCH/RUN/DECK/DECK.log beside RUN/command.log) is read for the lines that
 `rusage totiter traniter tranpoints trantime` prints. Runs of one bench at
 one corner are summed, and so are the transient runs of one log (the
 power-up bench runs one for each supply order). A log with only some of
@@ -51,23 +52,40 @@ def read_log(path):
     return found or None
 
 
+def logs_of(root):
+    """(log, run folder) of every deck run.
+
+    A deck bench leaves RUN/run.log. A command bench runs its own decks in
+    RUN/DECK/, each logged to RUN/DECK/DECK.log, and all of them count as the
+    one run RUN."""
+    found = [(path, path.parent) for path in Path(root).glob("**/run.log")]
+    for command in Path(root).glob("**/command.log"):
+        for path in command.parent.glob("*/*.log"):
+            if path.stem == path.parent.name:
+                found.append((path, command.parent))
+    return sorted(found)
+
+
 def collect(root):
-    logs = sorted(Path(root).glob("**/run.log"))
+    logs = logs_of(root)
     if not logs:
         raise LogError(f"{root}: no run.log found")
     table = {}
+    runs = {}
     without = set()
-    for path in logs:
-        bench = path.parent.parent.name
-        corner = re.sub(r"_sample_\d+$", "", path.parent.name)
+    for path, run in logs:
+        bench = run.parent.name
+        corner = re.sub(r"_sample_\d+$", "", run.name)
         stats = read_log(path)
         if stats is None:
             without.add(bench)
             continue
         row = table.setdefault((bench, corner), {"runs": 0, **{key: 0.0 for key in FIELDS}})
-        row["runs"] += 1
+        runs.setdefault((bench, corner), set()).add(run)
+        row["runs"] = len(runs[(bench, corner)])
         for key in FIELDS:
             row[key] += stats[key]
+    without -= {bench for bench, _ in table}
     return table, sorted(without)
 
 

@@ -97,3 +97,26 @@ def test_unequal_statistics_fail(tmp_path):
     place(tmp_path, "powerup", "tt", "two_runs_cut.log")
     result = table(tmp_path)
     assert result.returncode != 0
+
+
+def test_command_bench_decks_add_up_to_one_run(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model_access_ns = 14\n")
+    for deck, case in (("core", "pattern_tt.log"), ("read", "pattern_slow.log"), ("sense", "no_transient.log")):
+        (run / deck).mkdir()
+        shutil.copy(CASES / case, run / deck / f"{deck}.log")
+    (run / "read" / "other.log").write_text("not a deck log\n")
+    result = table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    body = rows(result.stdout)
+    assert body[1] == ["model", "tt", "1", "4267", "32223", "117988"]
+    assert "Runs without a transient" not in result.stdout
+
+
+def test_garbled_command_deck_log_fails(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    (run / "core").mkdir(parents=True)
+    (run / "command.log").write_text("")
+    shutil.copy(CASES / "garbled.log", run / "core" / "core.log")
+    assert table(tmp_path).returncode == 1
