@@ -10,7 +10,7 @@ PYTHON    ?= python3
 SEQ       := build/seq
 TOP       := build/top
 
-.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings dc-path run-table clean
+.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings dc-path run-table datasheet logic reset-test flow model-bench clean
 
 all: seq macro-top stimulus layout
 
@@ -149,6 +149,47 @@ dc-path: seq
 # and WALL gives its wall time in seconds.
 run-table:
 	$(PYTHON) scripts/run_table.py build/signoff/urbal --run "$(RUN)" --wall $(WALL) > doc/run_table.rst
+
+# Datasheet tables and curves from the last signoff run of each
+# configuration; RUN names that run.
+SIGNOFF_OUT := build/signoff
+
+datasheet:
+	$(PYTHON) scripts/datasheet_figures.py $(SIGNOFF_OUT)/urbal/spec/values.csv \
+	  --config signoff/urbal.toml --run "$(RUN)" > doc/datasheet_figures.rst
+	$(PYTHON) scripts/datasheet_figures.py $(SIGNOFF_OUT)/urbal_core/spec/values.csv \
+	  --config signoff/urbal_core.toml --run "$(RUN)" > doc/datasheet_core_figures.rst
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_OUT)/urbal --out doc
+
+# ----------------------------------------------------------------------------
+# Sequencer logic bench and reset test in Icarus
+# ----------------------------------------------------------------------------
+
+logic: seq $(SEQ)/sg13g2_cells.v
+	$(PYTHON) bench/logic/run_logic.py --out build/logic
+
+reset-test: seq $(SEQ)/sg13g2_cells.v
+	$(PYTHON) bench/logic/run_logic.py --only reset --out build/logic
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+# Work folder build/flow/orfs. Prints the routing and slack figures. The
+# target shares its name with the flow folder, so it must stay phony.
+
+flow:
+	bash flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+# Block runs give the model's parameters at one corner, the model runs in
+# Icarus and one read runs on the whole macro. MODEL_CORNER names the corner.
+
+MODEL_CORNER ?= tt
+
+model-bench: seq macro-top
+	signoff sim signoff/urbal.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
 
 clean:
 	rm -rf build

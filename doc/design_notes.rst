@@ -674,6 +674,10 @@ slow   low-hot    1 of 128    10.0      2.4         0.70       27.9     1735
 slow   high-cold  stopped     stopped   stopped     stopped    stopped  1244
 fast   low-hot    0 of 128    10.0      1.8         1.02       21.0     1596
 fast   high-cold  0 of 128    10.0      1.9         0.61       20.7     1683
+sf     low-hot    0 of 128    10.0      2.0         0.86       24.9     1550
+sf     high-cold  0 of 128    10.0      2.4         0.48       26.2     1642
+fs     low-hot    0 of 128    10.0      2.0         0.83       23.6     1586
+fs     high-cold  stopped     stopped   stopped     stopped    stopped  3323
 =====  =========  ==========  ========  ==========  =========  =======  =====
 
 At slow high-cold the pattern run stopped at 140.138 us, 138 ns after the
@@ -684,8 +688,15 @@ was closed, its input was steady and the seven other bits that read 0 held
 (the run repeated with DOUT, the shifter outputs and the read bitlines
 saved). A closed latch that leaves its state in one step with every input
 steady points at the solver settling on the other state of a bistable
-circuit, but that has not been shown, and the wrong bit stands. The sf and
-fs pattern runs were not finished before the CI run and are not recorded.
+circuit, but that has not been shown, and the wrong bit stands.
+
+The sf and fs pattern runs were made later, on the circuits of 346c624 with
+the same settings. At fs high-cold the run stopped with a time step too small
+at 420.036 us, 36 ns after the read edge of word 15, with the trouble node
+again xseq.n91, so the 16 bits of that last read count as wrong. That
+crossing pairs the slow PMOS of fs with -20 C and VDDP 1.08 V, which is where
+the shifter stall of note 4.20 appears at slow too. The three other sf and
+fs crossings read every bit right.
 
 5. Layout
 =========
@@ -698,3 +709,89 @@ every corner. With the supplies saved, the slow corner ran past its
 10-minute limit with ngspice's default solver (about 0.3 s an iteration at
 slow against 0.05 s at tt). With KLU, as in the macro configuration, the
 slow corner takes about 60 CPU seconds.
+
+6. Model
+========
+
+6.1 Model read current from a DC sweep
+--------------------------------------
+The model's first read current was the cell's DC current into a bitline held
+near VDDA, averaged over the swing to the sense trip. Its bitline term came
+out 21 % short of the macro read's own interval at tt and 26 % short at
+fast, and the access error was 7.4 % and 11.5 % (model bench). The read word
+line is still rising and VGND still falling when the interval starts, which
+a DC current misses. The read current is now the charge that the measured
+bitline capacitance loses between the read word line at VDDP/2 and the sense
+trip in the model's own core read, over that time, so the bitline term is
+the core block's interval. The DC figures are still printed beside it. The
+errors became 0.26 % at tt and 0.81 % at fast.
+
+6.2 Model's macro read at slow
+------------------------------
+The model bench's whole-macro read stopped at slow with a time step too
+small 297 ns after the read edge with the step bounded at 0.1 us, and 278 ns
+after it with 20 ns (trouble node xseq.x2.b). At the stop SO had been past
+VDDA/2 for about 200 ns and the shifter outputs were still at 5 mV, which is
+the shifter stall of note 4.20. The same deck with reltol 5e-5 stopped at
+4.304 us (trouble node clk), and with Sparse in place of KLU it had not
+finished after 17 minutes. With the step bounded at 10 ns it ran through and
+gave 311.3 ns of access (203 CPU seconds), so the read deck is bounded at
+10 ns at every corner, which moved the tt figure from 14.37 to 14.35 ns.
+The stall itself is the shifter's fault and stays open with it.
+
+The sequencer block run, bounded at 100 ns to save time, then failed at
+slow: its DOUT latch measure found no falling DOUT before the falling clock
+edge. Bounded at 20 ns, as when it was first run at slow, it measures the
+latch, and the whole model bench agrees with the macro read to 1.8 % at
+slow (signoff sim model at every corner).
+
+7. Logic, flow and faults
+=========================
+
+7.1 Clock-gate latches unknown in the gate-level logic run
+----------------------------------------------------------
+The logic bench, run once by hand on the synthesised netlist with the cell
+models made from Liberty, gave 20 failures in its first 20 steps. The read
+and write address and data registers took ADDR and DIN at the first rising
+edge while MEN was still low. The three clock-gate latches stayed unknown
+after reset, because the Liberty-made sg13g2_dlhq_1 model evaluates only
+when its gate or data input changes, and with the clock held low from time
+0 neither does. In silicon the latch is transparent while the clock is low
+and holds the low enable. With one clock pulse during reset the netlist
+passed every check of the bench. The reset test holds the clock low and
+counts every output, which stays known because each gated clock is the AND
+of the low clock and the latch, so it does not see this. The logic rows run
+on the RTL, and the gate-level sequence test pulses the clock in reset.
+
+7.2 Flow report that never ended
+--------------------------------
+After a new placement the stock flow chose the gate pin of a DOUT latch as
+the clock's reference pin, and that latch's gate is qualified by RST_N. The
+flow's global-route timing report then did not finish. The flow now sets
+SKIP_REPORT_METRICS and takes each corner's worst setup and hold slack from
+its own hook (flow/corner_slack.tcl), which flow/flow_figures.py reads.
+
+7.3 Replica and address skew
+----------------------------
+The replica decoder path starts with rep_start, which comes straight from
+the access clock gate, while the address reaches the decoders one register
+delay later. The replica's margin over the slowest decoder output is only
+0.11 ns at fast (decoder bench). In the routed sequencer the address outputs
+still lead rep_start by 0.35 ns at slow and 0.16 ns at fast (flow bench),
+because the clock tree put delay buffers ahead of the clock gate that drives
+rep_start. No constraint holds that order, so a different tree could
+reverse it and let a word line glitch on the wrong row. It stands in the
+pending list.
+
+7.4 Shifter mirror fault
+------------------------
+The circuit fault that must move a figure of the model swaps the widths of
+the shifter's mirror diode and mirror output, so the mirror divides the
+pull-down current by four. On a copy of the design the shifter rest bench
+read 0 % of VDDP at slow (shifter never rises) with the mirror node 316 mV
+below VDDP, and at the other four corners it still passed (signoff sim
+shifter_rest at all five corners, schematic). The model bench at tt on the
+same copy gave a model access of 31.9 ns against 14.3 ns on the design, its
+shifter delay having moved from 5.0 to 22.5 ns, and a model read energy of
+3.84 pJ against 2.87 pJ (signoff sim model at tt, model from block runs,
+extracted core).

@@ -140,7 +140,7 @@ SIGNOFF PASS is signed off.
 Set-up, on a machine with the IHP SG13G2 kit under PDK_ROOT, Yosys, Icarus
 Verilog, KLayout and ngspice:
 
-    python3 -m pip install pytest numpy && make all
+    python3 -m pip install pytest numpy matplotlib && make all
 
 Test (Python measurement tests and the sequencer's RTL and gate-level test):
 
