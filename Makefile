@@ -12,7 +12,7 @@ TOP       := build/top
 
 .PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings dc-path run-table datasheet logic reset-test flow model-bench clean
 
-all: seq macro-top stimulus layout
+all: seq $(SEQ)/sg13g2_cells.v macro-top stimulus layout
 
 # ----------------------------------------------------------------------------
 # Sequencer: synthesis and SPICE netlist
