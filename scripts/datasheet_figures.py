@@ -116,20 +116,21 @@ def table(rows, values, run):
         f".. {run}. Do not edit.",
         "",
         f"The table below gives each row's figure at each corner from {run}.",
-        "A sampled corner gives its worst sample.",
+        "A sampled corner gives its worst sample. The sign-off leaves out of its",
+        "values every row with a corner whose run gave no value.",
         "",
     ]
     body = []
     for row in rows:
         entries = values.get(row["name"])
         if entries is None:
-            figures, source = "not run", "none"
+            figures, source = "not in the run's values, a corner gave none", "none"
         else:
             figures = figure_text(row, entries)
             source = ", ".join(sorted({entry[3] for entry in entries}))
         body.append([row["name"], limit_text(row), figures, source])
 
-    head = ["Row", "Limit", "Figure by corner", "Source"]
+    head = ["Row", "Limit", "Figure by corner", "Netlist label"]
     widths = [max(len(line[k]) for line in body + [head]) for k in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
     lines.append(rule)

@@ -143,15 +143,19 @@ def energy_by_block(log_path, read):
     inside = False
     with open(log_path, encoding="utf-8", errors="replace") as handle:
         for line in handle:
+            # The block lines of one read are interleaved with the measure
+            # lines, and the next read's heading or a blank line ends them.
             if line.startswith("read ") and "by block" in line:
+                if parts:
+                    break
                 inside = line.split()[1] == read
                 continue
             if not inside:
                 continue
+            if not line.strip():
+                break
             match = BLOCK_LINE.match(line)
             if not match:
-                if parts:
-                    break
                 continue
             value = float(match.group(3))
             if not math.isfinite(value):
@@ -170,9 +174,7 @@ def plot_energy(folder, read, out):
     axes.barh(names, values, color=["tab:orange" if s == "vdda" else "tab:blue" for s, _ in parts])
     axes.invert_yaxis()
     axes.set_xlabel("energy per read (pJ)")
-    axes.set_title(f"Read energy by block at tt, read {read} of the energy bench, "
-                   f"{sum(values):.2f} pJ",
-                   fontsize=9)
+    axes.set_title(f"Read energy by block, tt, read {read}: {sum(values):.2f} pJ", fontsize=9)
     axes.tick_params(axis="y", labelsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)

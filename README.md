@@ -40,13 +40,18 @@ shifter returns the result to 1.2 V.
 
 Blocks marked (g) run from the gated rails. Each block is one SPICE
 subcircuit in spice/, and the sequencer is rtl/urbal_seq.sv, synthesised onto
-sg13g2_stdcell.
+sg13g2_stdcell. A real-number SystemVerilog model of the macro
+(model/urbal_model.sv) predicts access time, read energy and hold current
+from block runs, and the datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
 The table below gives the figure of each row of the specification. "CI run"
-is the clean-clone run of .ci/run that the URBAL run table (doc/run_table.rst)
-names, with an empty HOME, on an 8-core machine. The core (array, precharge,
+is the clean-clone run of .ci/run on commit c999feb, which the URBAL run table
+(doc/run_table.rst) names, with an empty HOME, on an 8-core machine. It took
+44 minutes of wall time and 253 CPU minutes of ngspice transient, and the
+flow bench about one CPU minute more. The datasheet (doc/datasheet.rst) gives
+every figure by corner, with the interface timing, power by mode and curves. The core (array, precharge,
 sense and VGND drivers) is drawn (layout/urbal_core.py) and every bench that
 holds it runs on its extraction with capacitance, so those figures are marked
 "extracted". The periphery and the sequencer are schematics, and the
@@ -64,7 +69,11 @@ whole-macro benches hold one sequencer as transistors.
 | read_energy, worst of three patterns | 3 pJ max | tt | 3.47 pJ for 0x0000 after 0x0000, missed (0.36 pJ VDDA, 3.11 pJ VDDP); 3.12 pJ for 0 after 1, 1.85 pJ for 1 after 0 | extracted | energy bench, CI run |
 | hold_current_fast (stretch) | 150 nA max | fast | 178 nA, missed (VDDP 1.86 uA) | extracted | hold bench, CI run |
 | retention_dip (stretch) | 0 bits | tt | 0, met (VDDA down to 300 mV) | extracted | retention bench, CI run |
-| model_agreement, logic and flow rows | | | not built | | |
+| model_agreement, model access against the transistors | 15 % max | all five | 0.09 % at tt, 1.77 % at slow, 0.81 % at fast, 0.55 % at sf, 0.36 % at fs (305.8 against 311.3 ns at slow) | model against extracted | model bench, CI run |
+| logic_bench, failed checks of 4,004 | 0 | one | 0 | sequencer RTL around the model | logic bench, CI run |
+| logic_reset, unknown outputs after reset | 0 | one | 0 | synthesised netlist in Icarus | logic bench, CI run |
+| flow_drc and flow_antenna, violations | 0 | flow's slow and fast | 0 and 0 | routed sequencer | flow bench, CI run |
+| flow_setup_slack and flow_hold_slack | 0 ns min | flow's slow and fast, 5 % derate | 0 ns (latch time borrowed) and 0.071 ns | routed sequencer | flow bench, CI run |
 
 The project's own rows guard the design review. They are listed in the
 table below.
@@ -90,9 +99,14 @@ deck does not judge (LU.b and the wide-metal spacings) are measured by
 scripts/layout_rules.py, which `make rules` runs in CI: the worst substrate
 tie is 4.71 um from its diffusion against 20 um.
 
-Two planted faults are run by `signoff run`. A bit cell whose right pull-up
-has its gate on its own drain must fail hold_snm, and a core layout without
-the via from a read bitline to its sense gate must fail LVS.
+Four planted faults are run by `signoff run`, and the CI run caught all
+four. A bit cell whose right pull-up has its gate on its own drain fails
+hold_snm. A level shifter with the widths of its mirror diode and mirror
+output swapped fails shifter_rest_high at slow, and it moves the model's
+shifter delay from 5.0 to 22.5 ns at tt (design notes 7.4). A sequencer whose
+precharge no longer waits for the replica read word line fails the logic
+bench. A core layout without the via from a read bitline to its sense gate
+fails LVS.
 
 The rows still open, with their reasons, are listed in signoff/pending, which
 CI prints. The CPU time, time points and Newton iterations of every bench are
@@ -138,11 +152,12 @@ judges every bench against the locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Set-up, on a machine with the IHP SG13G2 kit under PDK_ROOT, Yosys, Icarus
-Verilog, KLayout and ngspice:
+Verilog, KLayout, ngspice and OpenROAD-flow-scripts under FLOW_HOME:
 
     python3 -m pip install pytest numpy matplotlib && make all
 
-Test (Python measurement tests and the sequencer's RTL and gate-level test):
+Test (Python measurement tests, the logic runner's tests and the sequencer's
+RTL and gate-level test):
 
     make test
 
@@ -151,6 +166,11 @@ The main job, the pattern bench at tt:
     signoff sim signoff/urbal.toml pattern --corner tt
 
 The whole sign-off is `signoff run signoff/urbal.toml`, which .ci/run calls.
+Other targets run one part alone: `make model-bench MODEL_CORNER=slow` (the
+model against the transistors at one corner), `make logic` (the logic bench
+and the reset test), `make flow` (the sequencer through the stock flow),
+`make crossings` (the supply crossings, outside CI) and `make datasheet
+RUN=...` (the datasheet's tables and curves from the last sign-off run).
 
 ## 5. Files
 
@@ -160,9 +180,11 @@ The repository is laid out as follows.
 |------|----------|
 | spice/ | one hand-written subcircuit per block, and the macro |
 | rtl/ | the access sequencer |
-| bench/ | ngspice decks, one per row and per block; bench/stimulus/ is generated by scripts/stimulus.py |
-| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, layout rule measurement and picture, run table |
+| model/ | the real-number SystemVerilog model of the macro and its read testbench |
+| bench/ | ngspice decks, one per row and per block; bench/stimulus/ is generated by scripts/stimulus.py; bench/model/ holds the model bench's block and read decks, bench/logic/ the logic bench and the reset test |
+| flow/ | the sequencer's stock OpenROAD flow: script, configuration, constraints and hooks |
+| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, model bench and its measures, layout rule measurement and picture, run table, datasheet tables and curves |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests with their cases, and the sequencer test |
 | layout/ | the core layout script, KLayout with the kit's PCells (`make layout`) |
-| doc/ | design notes, the design review table, the run table and the core layout picture |
+| doc/ | the datasheet with its curves, design notes, the design review table, the run table and the core layout picture |
