@@ -126,7 +126,8 @@ at 90 % of VDDP                                  (extracted, pattern bench, CI r
 The clock period range is set by the design's own timing. The high phase
 must hold the slow-corner access of 0.253 us with margin, and the low phase
 the bitline restore, which takes 262 ns at slow (precharge bench,
-schematic), so the shortest period is 1 us (1 MHz). The sequencer is
+schematic, run with signoff sim outside CI), so the shortest period is 1 us
+(1 MHz). The sequencer is
 constrained and routed at that clock (flow bench). The whole-macro benches
 run at 50 kHz, the read energy bench at 500 kHz and the all-words bench at
 250 kHz, so no bench reads at 1 MHz. A read of 1 relies on the read bitline
