@@ -33,10 +33,8 @@ class PlotError(Exception):
 
 def square_corners(forward, backward):
     """Opposite corners of the largest square in each lobe, in (Q, QB)."""
-    u_f = (forward[:, 0] - forward[:, 1]) / math.sqrt(2)
-    v_f = (forward[:, 0] + forward[:, 1]) / math.sqrt(2)
-    u_b = (backward[::-1, 1] - backward[::-1, 0]) / math.sqrt(2)
-    v_b = (backward[::-1, 1] + backward[::-1, 0]) / math.sqrt(2)
+    u_f, v_f = snm_square.rotated(forward[:, 0], forward[:, 1], "forward")
+    u_b, v_b = snm_square.rotated(backward[::-1, 1], backward[::-1, 0], "backward")
     grid = np.union1d(u_f, u_b)
     grid = grid[(grid >= max(u_f[0], u_b[0])) & (grid <= min(u_f[-1], u_b[-1]))]
     distance = np.interp(grid, u_f, v_f) - np.interp(grid, u_b, v_b)
