@@ -64,10 +64,16 @@ PERIOD_all_words := 4e-6
 PERIOD_retention := 20e-6
 STIMULI := $(patsubst PERIOD_%,bench/stimulus/%.sp,$(filter PERIOD_%,$(.VARIABLES)))
 
-stimulus: $(STIMULI) bench/stimulus/powerup.sp
+# Stored cell states of the core and column benches
+STATES := $(patsubst %,bench/stimulus/%_states.sp,read1 core_read read_worst vgnd)
+
+stimulus: $(STIMULI) $(STATES) bench/stimulus/powerup.sp
 
 bench/stimulus/%.sp: scripts/stimulus.py
 	$(PYTHON) scripts/stimulus.py $* --period $(PERIOD_$*) --out $@
+
+bench/stimulus/%_states.sp: scripts/initial_states.py
+	$(PYTHON) scripts/initial_states.py $* --out $@
 
 bench/stimulus/powerup.sp: scripts/power_up_states.py
 	$(PYTHON) scripts/power_up_states.py --start 0.1 --out $@

@@ -61,6 +61,6 @@ while c < 16
 end
 .endc
 
-.include bench/read_timing.sp
-.include bench/readback.sp
+.include bench/measure/read_timing.sp
+.include bench/measure/readback.sp
 .end

@@ -46,5 +46,5 @@ tran 0.5u $&sim_end 0 0.5u
 rusage totiter traniter tranpoints trantime
 .endc
 
-.include bench/readback.sp
+.include bench/measure/readback.sp
 .end

@@ -235,7 +235,7 @@ end
 echo
 .endc
 
-.include bench/read_energy.sp
-.include bench/read_glitch.sp
-.include bench/readback.sp
+.include bench/measure/read_energy.sp
+.include bench/measure/read_glitch.sp
+.include bench/measure/readback.sp
 .end

@@ -167,5 +167,5 @@ foreach block vdda_core vdda_ls vdda_head_a vdda_blocks vddp_seq vddp_buf_sleep
 end
 .endc
 
-.include bench/readback.sp
+.include bench/measure/readback.sp
 .end

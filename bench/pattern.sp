@@ -46,7 +46,7 @@ tran 0.5u $&sim_end 0 0.5u
 rusage totiter traniter tranpoints trantime
 .endc
 
-.include bench/readback.sp
-.include bench/races.sp
-.include bench/inrush.sp
+.include bench/measure/readback.sp
+.include bench/measure/races.sp
+.include bench/measure/inrush.sp
 .end

@@ -176,22 +176,7 @@ IROW15 vdda vgnd15 pwl(0 0 32.02u 0 32.03u 3.3u 33.02u 3.3u 33.03u 0)
 * ----------------------------------------------------------------------------
 * Cell contents
 * ----------------------------------------------------------------------------
-.ic v(xc0.q)=0 v(xc0.qb)={vdd}
-.ic v(xc1.q)=0 v(xc1.qb)={vdd}
-.ic v(xc2.q)=0 v(xc2.qb)={vdd}
-.ic v(xc3.q)=0 v(xc3.qb)={vdd}
-.ic v(xc4.q)=0 v(xc4.qb)={vdd}
-.ic v(xc5.q)=0 v(xc5.qb)={vdd}
-.ic v(xc6.q)=0 v(xc6.qb)={vdd}
-.ic v(xc7.q)=0 v(xc7.qb)={vdd}
-.ic v(xc8.q)=0 v(xc8.qb)={vdd}
-.ic v(xc9.q)=0 v(xc9.qb)={vdd}
-.ic v(xc10.q)=0 v(xc10.qb)={vdd}
-.ic v(xc11.q)=0 v(xc11.qb)={vdd}
-.ic v(xc12.q)=0 v(xc12.qb)={vdd}
-.ic v(xc13.q)=0 v(xc13.qb)={vdd}
-.ic v(xc14.q)=0 v(xc14.qb)={vdd}
-.ic v(xc15.q)=0 v(xc15.qb)={vdd}
+.include bench/stimulus/read_worst_states.sp
 
 .options method=gear reltol=1e-4
 
@@ -201,5 +186,5 @@ tran 5n 34.1u
 rusage totiter traniter tranpoints trantime
 .endc
 
-.include bench/worst_read.sp
+.include bench/measure/worst_read.sp
 .end

@@ -52,5 +52,5 @@ let dip_mv = vmin * 1000
 echo "dip_mv = $&dip_mv"
 .endc
 
-.include bench/readback.sp
+.include bench/measure/readback.sp
 .end

@@ -23,12 +23,12 @@ def printed(output, name):
 
 
 def measure(tmp_path, title, signals, tran, include, drop=None):
-    """Figures printed as 'name = value' by bench/<include> after a transient
+    """Figures printed as 'name = value' by bench/measure/<include> after a transient
     of the given signals. A source named by drop is left out."""
     if drop is not None:
         signals = "\n".join(line for line in signals.splitlines() if not line.startswith(drop + " "))
     deck = "\n".join([title, signals, f".tran {tran}", ".control", "run", ".endc",
-                      (ROOT / "bench" / include).read_text(), ".end", ""])
+                      (ROOT / "bench" / "measure" / include).read_text(), ".end", ""])
     output = run_deck(tmp_path, deck)
     return {name: float(value) for name, value in
             re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}

@@ -32,7 +32,7 @@ def measure(tmp_path, wakes, pulses, ramps, end=50e-6):
         ".control",
         f"tran 2n {end:.9g} 0 2n",
         ".endc",
-        (ROOT / "bench" / "inrush.sp").read_text(),
+        (ROOT / "bench" / "measure" / "inrush.sp").read_text(),
         ".end",
         "",
     ])

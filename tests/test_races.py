@@ -56,7 +56,7 @@ def deck(wwl3_fall, rwl5_fall, aq0_move, aq1_move, drop=()):
         if node not in drop:
             lines.append(f"V{index} {node} 0 {wave}")
     lines += [".tran 0.1u 60u", ".control", "run", ".endc",
-              (ROOT / "bench" / "races.sp").read_text(), ".end", ""]
+              (ROOT / "bench" / "measure" / "races.sp").read_text(), ".end", ""]
     return "\n".join(lines)
 
 

@@ -31,7 +31,7 @@ def run_check(tmp_path, word0, word1, drop=None, low_drop_us=39.8):
         ".control",
         "run",
         ".endc",
-        (ROOT / "bench" / "readback.sp").read_text(),
+        (ROOT / "bench" / "measure" / "readback.sp").read_text(),
         ".end",
         "",
     ])
@@ -74,7 +74,7 @@ def test_wake_errors_count_reads_after_the_stopped_clock(tmp_path):
     signals = signals_for(0x00FF, 0x00FF)
     signals = signals.replace(".csparam stop_end=1", ".csparam stop_end=20u")
     deck = "\n".join(["read-back wake test", signals, ".tran 0.1u 40u", ".control", "run", ".endc",
-                      (ROOT / "bench" / "readback.sp").read_text(), ".end", ""])
+                      (ROOT / "bench" / "measure" / "readback.sp").read_text(), ".end", ""])
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)

@@ -44,7 +44,7 @@ def deck(delays, drop=()):
         if node not in drop:
             lines.append(f"V{index} {node} 0 {wave}")
     lines += [".tran 10n 5u", ".control", "run", ".endc",
-              (ROOT / "bench" / "worst_read.sp").read_text(), ".end", ""]
+              (ROOT / "bench" / "measure" / "worst_read.sp").read_text(), ".end", ""]
     return "\n".join(lines)
 
 
