@@ -10,7 +10,7 @@ PYTHON    ?= python3
 SEQ       := build/seq
 TOP       := build/top
 
-.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings dc-path run-table datasheet logic reset-test flow model-bench clean
+.PHONY: all seq macro-top stimulus layout rules picture test test-python test-seq signoff pattern crossings step-check dc-path run-table datasheet logic reset-test flow model-bench clean
 
 all: seq $(SEQ)/sg13g2_cells.v macro-top stimulus layout
 
@@ -130,17 +130,38 @@ pattern: seq
 
 # Supply crossings, outside CI
 # The array supply at one end of its range with the periphery supply at the
-# other, at each process skew. Each run leaves its table in build/crossings.
-CROSS_BENCHES := pattern access
+# other. The shifter and access benches run at each process skew, and the
+# pattern bench at the slow skew, where it stopped or read a wrong bit
+# before. Each run leaves its table in build/crossings.
+CROSS_BENCHES := level_shifter access
 CROSS_SKEWS   := tt slow fast sf fs
+CROSS_LOW_HOT   := --at vdd=0.5 --at vddp=1.32 --at temp=85
+CROSS_HIGH_COLD := --at vdd=0.7 --at vddp=1.08 --at temp=-20
 
-crossings: seq
+crossings: seq macro-top
 	for skew in $(CROSS_SKEWS); do \
 	  signoff sim signoff/urbal.toml $(CROSS_BENCHES) --corner $$skew -j 2 \
-	    --at vdd=0.5 --at vddp=1.32 --at temp=85 --out build/crossings/$$skew-low-hot; \
+	    $(CROSS_LOW_HOT) --out build/crossings/$$skew-low-hot; \
 	  signoff sim signoff/urbal.toml $(CROSS_BENCHES) --corner $$skew -j 2 \
-	    --at vdd=0.7 --at vddp=1.08 --at temp=-20 --out build/crossings/$$skew-high-cold; \
+	    $(CROSS_HIGH_COLD) --out build/crossings/$$skew-high-cold; \
 	done
+	signoff sim signoff/urbal.toml pattern --corner slow $(CROSS_LOW_HOT) \
+	  --out build/crossings/slow-low-hot-pattern
+	signoff sim signoff/urbal.toml pattern --corner slow $(CROSS_HIGH_COLD) \
+	  --out build/crossings/slow-high-cold-pattern
+
+# Step check, outside CI
+# Each whole-macro bench that runs at slow in the sign-off runs there once
+# with its maximum step and once with a tenth of it. A figure that moves
+# between the two is a solver fault, not a result.
+STEP_BENCHES := pattern retention access powerup
+
+step-check: seq macro-top
+	$(PYTHON) scripts/step_decks.py --divide 10 --out build/step/decks \
+	  $(patsubst %,bench/%.sp,$(STEP_BENCHES))
+	signoff sim signoff/urbal.toml $(STEP_BENCHES) --corner slow -j 4 --out build/step/full
+	signoff sim signoff/urbal.toml $(STEP_BENCHES) --corner slow -j 4 -D decks=build/step/decks \
+	  --out build/step/tenth
 
 # DC path of every node, outside CI
 # Each block in each state at the slow corner, twice, with the node shunts
