@@ -157,7 +157,7 @@ crossings: seq macro-top
 STEP_BENCHES := pattern retention access powerup
 
 step-check: seq macro-top
-	$(PYTHON) scripts/step_decks.py --divide 10 --out build/step/decks \
+	$(PYTHON) scripts/solver_decks.py --divide 10 --out build/step/decks \
 	  $(patsubst %,bench/%.sp,$(STEP_BENCHES))
 	signoff sim signoff/urbal.toml $(STEP_BENCHES) --corner slow -j 4 --out build/step/full
 	signoff sim signoff/urbal.toml $(STEP_BENCHES) --corner slow -j 4 -D decks=build/step/decks \

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_step_decks.py  bench copies with a smaller maximum step
+# test_solver_decks.py  bench copies with other solver settings
 # ----------------------------------------------------------------------------
 
 import subprocess
@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from step_decks import StepError, divide  # noqa: E402
+from solver_decks import DeckError, divide, with_options  # noqa: E402
 
 
 def test_maximum_step_divided():
@@ -28,18 +28,36 @@ def test_other_units_and_lines_kept():
 
 
 def test_tran_without_maximum_step_fails():
-    with pytest.raises(StepError):
+    with pytest.raises(DeckError):
         divide("title\n.control\ntran 0.5u 10u\n.endc\n", 10, "x")
 
 
 def test_deck_without_tran_fails():
-    with pytest.raises(StepError):
+    with pytest.raises(DeckError):
         divide("title\n.op\n.end\n", 10, "x")
 
 
 def test_missing_deck_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "step_decks.py"), "--divide", "10",
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "solver_decks.py"), "--divide", "10",
                              "--out", str(tmp_path), str(tmp_path / "absent.sp")],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+def test_options_follow_the_title():
+    out = with_options("URBAL bench\nVDDA vdda 0 0.6\n", "reltol=3e-4", "x")
+    assert out.splitlines()[:3] == ["URBAL bench", ".options reltol=3e-4", "VDDA vdda 0 0.6"]
+
+
+def test_empty_options_fail():
+    with pytest.raises(DeckError):
+        with_options("URBAL bench\n", " ", "x")
+
+
+def test_no_change_asked_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.control\ntran 1n 1u 0 1n\n.endc\n")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "solver_decks.py"),
+                             "--out", str(tmp_path / "out"), str(deck)], capture_output=True, text=True)
+    assert result.returncode != 0
