@@ -29,6 +29,55 @@ module urbal_seq (
     output logic        clamp
 );
 
+  // The always-on part runs from VDDP and the gated part from VDDPG, which
+  // the header cuts in sleep. This level holds wiring only, so that each
+  // part keeps a supply of its own in the SPICE netlist.
+  urbal_seq_aon u_aon (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .men   (men),
+    .sleep (sleep),
+    .clamp (clamp)
+  );
+
+  urbal_seq_gated u_gated (
+    .clk          (clk),
+    .men          (men),
+    .wen          (wen),
+    .ren          (ren),
+    .addr         (addr),
+    .din          (din),
+    .dout         (dout),
+    .rep_done     (rep_done),
+    .rwl_rep      (rwl_rep),
+    .ls_out       (ls_out),
+    .read_addr_q  (read_addr_q),
+    .write_addr_q (write_addr_q),
+    .din_q        (din_q),
+    .rep_start    (rep_start),
+    .wr_en        (wr_en),
+    .rd_en        (rd_en),
+    .pch_b        (pch_b),
+    .clamp        (clamp)
+  );
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Always-on part: MEN state, sleep and clamp
+// ----------------------------------------------------------------------------
+// Every input comes from a pin, so no signal crosses from VDDPG into this
+// part and none needs a clamp.
+
+module urbal_seq_aon (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic men,
+    output logic sleep,
+    output logic clamp
+);
+
   // Retention state
   // MEN is sampled at every rising edge. A request is taken only when MEN
   // was also high at the previous edge, so the cycle in which MEN rises is
@@ -42,21 +91,56 @@ module urbal_seq (
 
   assign sleep = ~men_q;
 
-  // The word-line clamps let go half a cycle after the headers turn on, so
-  // no word line can rise while VDDPG is still ramping.
+  // The clamps let go half a cycle after the headers turn on, so no word
+  // line can rise while VDDPG is still ramping.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) awake_fall <= 1'b0;
     else        awake_fall <= men_q;
 
   assign clamp = ~(men_q & awake_fall);
 
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Gated part: requests, address and data, read path
+// ----------------------------------------------------------------------------
+// Nothing here keeps state through sleep. clamp is high whenever sleep is,
+// from reset until half a cycle after the wake edge. It holds every register
+// at 0 and every gated clock low, so VDDPG comes up into a known state
+// although the wake edge finds the clock high, and DOUT reads 0 from the
+// edge that samples MEN low until the first read after the wake.
+
+module urbal_seq_gated (
+    input  logic        clk,
+    input  logic        men,
+    input  logic        wen,
+    input  logic        ren,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [15:0] dout,
+    input  logic        rep_done,
+    input  logic        rwl_rep,
+    input  logic [15:0] ls_out,
+    output logic [3:0]  read_addr_q,
+    output logic [3:0]  write_addr_q,
+    output logic [15:0] din_q,
+    output logic        rep_start,
+    output logic        wr_en,
+    output logic        rd_en,
+    output logic        pch_b,
+    input  logic        clamp
+);
+
   // Request decode
+  // At a rising edge clamp is low exactly when MEN was high at the edge
+  // before, so this is the MEN qualification of the always-on part.
   logic accept;
   logic take_access;
   logic take_write;
   logic take_read;
 
-  assign accept      = men & men_q;
+  assign accept      = men & ~clamp;
   assign take_write  = accept & wen;
   assign take_read   = accept & ren & ~wen;
   assign take_access = take_write | take_read;
@@ -66,26 +150,26 @@ module urbal_seq (
   logic gclk_write;
   logic gclk_read;
 
-  urbal_clock_gate u_gate_access (.clk(clk), .enable(take_access), .gclk(gclk_access));
-  urbal_clock_gate u_gate_write  (.clk(clk), .enable(take_write),  .gclk(gclk_write));
-  urbal_clock_gate u_gate_read   (.clk(clk), .enable(take_read),   .gclk(gclk_read));
+  urbal_clock_gate u_gate_access (.clk(clk), .clear(clamp), .enable(take_access), .gclk(gclk_access));
+  urbal_clock_gate u_gate_write  (.clk(clk), .clear(clamp), .enable(take_write),  .gclk(gclk_write));
+  urbal_clock_gate u_gate_read   (.clk(clk), .clear(clamp), .enable(take_read),   .gclk(gclk_read));
 
   // Address and data registers
   // Edge-triggered, so the decoder inputs and the bitlines move only at a
   // rising edge, half a period after every word line fell. Each decoder has
   // its own address register, clocked only by its own kind of access, so the
   // write decoder stays still on a read and the read decoder on a write.
-  always_ff @(posedge gclk_read or negedge rst_n)
-    if (!rst_n) read_addr_q <= '0;
-    else        read_addr_q <= addr;
+  always_ff @(posedge gclk_read or posedge clamp)
+    if (clamp) read_addr_q <= '0;
+    else       read_addr_q <= addr;
 
-  always_ff @(posedge gclk_write or negedge rst_n)
-    if (!rst_n) write_addr_q <= '0;
-    else        write_addr_q <= addr;
+  always_ff @(posedge gclk_write or posedge clamp)
+    if (clamp) write_addr_q <= '0;
+    else       write_addr_q <= addr;
 
-  always_ff @(posedge gclk_write or negedge rst_n)
-    if (!rst_n) din_q <= '0;
-    else        din_q <= din;
+  always_ff @(posedge gclk_write or posedge clamp)
+    if (clamp) din_q <= '0;
+    else       din_q <= din;
 
   // Word-line enables
   // The replica decoder path starts with the access clock. Each enable
@@ -99,9 +183,21 @@ module urbal_seq (
 
   // Read data latch
   // The shifter output is high for a discharged bitline, which is a stored 0.
+  // The latch itself has no reset. Folded into its gate and data, a reset
+  // would race the closing gate against the rising data when clamp falls.
+  // DOUT is masked instead until the first read after clamp, whose rising
+  // gated clock opens the latch and sets read_done together.
+  logic [15:0] ls_latched;
+  logic        read_done;
+
   always_latch
-    if (!rst_n)         dout = '0;
-    else if (gclk_read) dout = ~ls_out;
+    if (gclk_read) ls_latched = ls_out;
+
+  always_ff @(posedge gclk_read or posedge clamp)
+    if (clamp) read_done <= 1'b0;
+    else       read_done <= 1'b1;
+
+  assign dout = ~ls_latched & {16{read_done}};
 
 endmodule
 
@@ -109,9 +205,12 @@ endmodule
 // ----------------------------------------------------------------------------
 // Clock gate, enable latched while the clock is low
 // ----------------------------------------------------------------------------
+// clear holds the gated clock low while VDDPG wakes. The rail comes up with
+// the clock high and the latch closed, so the latch may power up either way.
 
 module urbal_clock_gate (
     input  logic clk,
+    input  logic clear,
     input  logic enable,
     output logic gclk
 );
@@ -121,6 +220,6 @@ module urbal_clock_gate (
   always_latch
     if (!clk) enable_latched = enable;
 
-  assign gclk = clk & enable_latched;
+  assign gclk = clk & enable_latched & ~clear;
 
 endmodule
