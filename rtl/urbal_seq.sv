@@ -32,12 +32,15 @@ module urbal_seq (
   // The always-on part runs from VDDP and the gated part from VDDPG, which
   // the header cuts in sleep. This level holds wiring only, so that each
   // part keeps a supply of its own in the SPICE netlist.
+  logic awake;
+
   urbal_seq_aon u_aon (
     .clk   (clk),
     .rst_n (rst_n),
     .men   (men),
     .sleep (sleep),
-    .clamp (clamp)
+    .clamp (clamp),
+    .awake (awake)
   );
 
   urbal_seq_gated u_gated (
@@ -58,7 +61,8 @@ module urbal_seq (
     .wr_en        (wr_en),
     .rd_en        (rd_en),
     .pch_b        (pch_b),
-    .clamp        (clamp)
+    .clamp        (clamp),
+    .awake        (awake)
   );
 
 endmodule
@@ -75,7 +79,8 @@ module urbal_seq_aon (
     input  logic rst_n,
     input  logic men,
     output logic sleep,
-    output logic clamp
+    output logic clamp,
+    output logic awake
 );
 
   // Retention state
@@ -89,15 +94,19 @@ module urbal_seq_aon (
     if (!rst_n) men_q <= 1'b0;
     else        men_q <= men;
 
-  assign sleep = ~men_q;
-
   // The clamps let go half a cycle after the headers turn on, so no word
   // line can rise while VDDPG is still ramping.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) awake_fall <= 1'b0;
     else        awake_fall <= men_q;
 
-  assign clamp = ~(men_q & awake_fall);
+  assign awake = awake_fall;
+
+  // RST_N also reaches sleep and clamp directly. While VDDP ramps through
+  // the logic's threshold the registers' outputs are not yet at their reset
+  // level, and only the low RST_N on a gate input holds the header off.
+  assign sleep = ~(men_q & rst_n);
+  assign clamp = ~(men_q & awake_fall & rst_n);
 
 endmodule
 
@@ -106,10 +115,12 @@ endmodule
 // Gated part: requests, address and data, read path
 // ----------------------------------------------------------------------------
 // Nothing here keeps state through sleep. clamp is high whenever sleep is,
-// from reset until half a cycle after the wake edge. It holds every register
-// at 0 and every gated clock low, so VDDPG comes up into a known state
-// although the wake edge finds the clock high, and DOUT reads 0 from the
-// edge that samples MEN low until the first read after the wake.
+// from reset until half a cycle after the wake edge, and holds every
+// register at 0. awake is low from half a cycle after the sleep edge to half
+// a cycle after the wake edge and holds every gated clock low. VDDPG
+// therefore comes up into a known state although the wake edge finds the
+// clock high, and DOUT reads 0 from the edge that samples MEN low until the
+// first read after the wake.
 
 module urbal_seq_gated (
     input  logic        clk,
@@ -129,7 +140,8 @@ module urbal_seq_gated (
     output logic        wr_en,
     output logic        rd_en,
     output logic        pch_b,
-    input  logic        clamp
+    input  logic        clamp,
+    input  logic        awake
 );
 
   // Request decode
@@ -150,9 +162,9 @@ module urbal_seq_gated (
   logic gclk_write;
   logic gclk_read;
 
-  urbal_clock_gate u_gate_access (.clk(clk), .clear(clamp), .enable(take_access), .gclk(gclk_access));
-  urbal_clock_gate u_gate_write  (.clk(clk), .clear(clamp), .enable(take_write),  .gclk(gclk_write));
-  urbal_clock_gate u_gate_read   (.clk(clk), .clear(clamp), .enable(take_read),   .gclk(gclk_read));
+  urbal_clock_gate u_gate_access (.clk(clk), .awake(awake), .enable(take_access), .gclk(gclk_access));
+  urbal_clock_gate u_gate_write  (.clk(clk), .awake(awake), .enable(take_write),  .gclk(gclk_write));
+  urbal_clock_gate u_gate_read   (.clk(clk), .awake(awake), .enable(take_read),   .gclk(gclk_read));
 
   // Address and data registers
   // Edge-triggered, so the decoder inputs and the bitlines move only at a
@@ -205,12 +217,14 @@ endmodule
 // ----------------------------------------------------------------------------
 // Clock gate, enable latched while the clock is low
 // ----------------------------------------------------------------------------
-// clear holds the gated clock low while VDDPG wakes. The rail comes up with
+// awake holds the gated clock low while VDDPG wakes. The rail comes up with
 // the clock high and the latch closed, so the latch may power up either way.
+// Apart from a reset, awake changes only while the clock is low, so it never
+// cuts a clock pulse short.
 
 module urbal_clock_gate (
     input  logic clk,
-    input  logic clear,
+    input  logic awake,
     input  logic enable,
     output logic gclk
 );
@@ -220,6 +234,6 @@ module urbal_clock_gate (
   always_latch
     if (!clk) enable_latched = enable;
 
-  assign gclk = clk & enable_latched & ~clear;
+  assign gclk = clk & enable_latched & awake;
 
 endmodule
