@@ -32,15 +32,12 @@ module urbal_seq (
   // The always-on part runs from VDDP and the gated part from VDDPG, which
   // the header cuts in sleep. This level holds wiring only, so that each
   // part keeps a supply of its own in the SPICE netlist.
-  logic awake;
-
   urbal_seq_aon u_aon (
     .clk   (clk),
     .rst_n (rst_n),
     .men   (men),
     .sleep (sleep),
-    .clamp (clamp),
-    .awake (awake)
+    .clamp (clamp)
   );
 
   urbal_seq_gated u_gated (
@@ -61,8 +58,7 @@ module urbal_seq (
     .wr_en        (wr_en),
     .rd_en        (rd_en),
     .pch_b        (pch_b),
-    .clamp        (clamp),
-    .awake        (awake)
+    .clamp        (clamp)
   );
 
 endmodule
@@ -79,8 +75,7 @@ module urbal_seq_aon (
     input  logic rst_n,
     input  logic men,
     output logic sleep,
-    output logic clamp,
-    output logic awake
+    output logic clamp
 );
 
   // Retention state
@@ -100,11 +95,9 @@ module urbal_seq_aon (
     if (!rst_n) awake_fall <= 1'b0;
     else        awake_fall <= men_q;
 
-  assign awake = awake_fall;
-
-  // RST_N also reaches sleep and clamp directly. While VDDP ramps through
-  // the logic's threshold the registers' outputs are not yet at their reset
-  // level, and only the low RST_N on a gate input holds the header off.
+  // RST_N also reaches sleep and clamp through one gate. While VDDP ramps
+  // through the logic's threshold the registers' outputs are not yet at their
+  // reset level, and only the low RST_N on a gate input holds the header off.
   assign sleep = ~(men_q & rst_n);
   assign clamp = ~(men_q & awake_fall & rst_n);
 
@@ -115,12 +108,10 @@ endmodule
 // Gated part: requests, address and data, read path
 // ----------------------------------------------------------------------------
 // Nothing here keeps state through sleep. clamp is high whenever sleep is,
-// from reset until half a cycle after the wake edge, and holds every
-// register at 0. awake is low from half a cycle after the sleep edge to half
-// a cycle after the wake edge and holds every gated clock low. VDDPG
-// therefore comes up into a known state although the wake edge finds the
-// clock high, and DOUT reads 0 from the edge that samples MEN low until the
-// first read after the wake.
+// from reset until half a cycle after the wake edge, and resets every
+// register and latch, so VDDPG comes up into a known state although the
+// wake edge finds the clock high. DOUT therefore reads 0 from the edge that
+// samples MEN low until the first read after the wake.
 
 module urbal_seq_gated (
     input  logic        clk,
@@ -140,9 +131,12 @@ module urbal_seq_gated (
     output logic        wr_en,
     output logic        rd_en,
     output logic        pch_b,
-    input  logic        clamp,
-    input  logic        awake
+    input  logic        clamp
 );
+
+  logic awake;
+
+  assign awake = ~clamp;
 
   // Request decode
   // At a rising edge clamp is low exactly when MEN was high at the edge
@@ -152,7 +146,7 @@ module urbal_seq_gated (
   logic take_write;
   logic take_read;
 
-  assign accept      = men & ~clamp;
+  assign accept      = men & awake;
   assign take_write  = accept & wen;
   assign take_read   = accept & ren & ~wen;
   assign take_access = take_write | take_read;
@@ -171,17 +165,17 @@ module urbal_seq_gated (
   // rising edge, half a period after every word line fell. Each decoder has
   // its own address register, clocked only by its own kind of access, so the
   // write decoder stays still on a read and the read decoder on a write.
-  always_ff @(posedge gclk_read or posedge clamp)
-    if (clamp) read_addr_q <= '0;
-    else       read_addr_q <= addr;
+  always_ff @(posedge gclk_read or negedge awake)
+    if (!awake) read_addr_q <= '0;
+    else        read_addr_q <= addr;
 
-  always_ff @(posedge gclk_write or posedge clamp)
-    if (clamp) write_addr_q <= '0;
-    else       write_addr_q <= addr;
+  always_ff @(posedge gclk_write or negedge awake)
+    if (!awake) write_addr_q <= '0;
+    else        write_addr_q <= addr;
 
-  always_ff @(posedge gclk_write or posedge clamp)
-    if (clamp) din_q <= '0;
-    else       din_q <= din;
+  always_ff @(posedge gclk_write or negedge awake)
+    if (!awake) din_q <= '0;
+    else        din_q <= din;
 
   // Word-line enables
   // The replica decoder path starts with the access clock. Each enable
@@ -193,23 +187,17 @@ module urbal_seq_gated (
   // Precharge stays off until the replica read word line is low again.
   assign pch_b = gclk_read | rwl_rep;
 
-  // Read data latch
-  // The shifter output is high for a discharged bitline, which is a stored 0.
-  // The latch itself has no reset. Folded into its gate and data, a reset
-  // would race the closing gate against the rising data when clamp falls.
-  // DOUT is masked instead until the first read after clamp, whose rising
-  // gated clock opens the latch and sets read_done together.
-  logic [15:0] ls_latched;
-  logic        read_done;
-
-  always_latch
-    if (gclk_read) ls_latched = ls_out;
-
-  always_ff @(posedge gclk_read or posedge clamp)
-    if (clamp) read_done <= 1'b0;
-    else       read_done <= 1'b1;
-
-  assign dout = ~ls_latched & {16{read_done}};
+  // Read data latches
+  // Open in a read's high phase. The shifter output is high for a
+  // discharged bitline, which is a stored 0.
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : g_dout
+    urbal_reset_latch u_latch (
+      .D       (~ls_out[bit_index]),
+      .GATE    (gclk_read),
+      .RESET_B (awake),
+      .Q       (dout[bit_index])
+    );
+  end
 
 endmodule
 
@@ -217,10 +205,6 @@ endmodule
 // ----------------------------------------------------------------------------
 // Clock gate, enable latched while the clock is low
 // ----------------------------------------------------------------------------
-// awake holds the gated clock low while VDDPG wakes. The rail comes up with
-// the clock high and the latch closed, so the latch may power up either way.
-// Apart from a reset, awake changes only while the clock is low, so it never
-// cuts a clock pulse short.
 
 module urbal_clock_gate (
     input  logic clk,
@@ -231,9 +215,49 @@ module urbal_clock_gate (
 
   logic enable_latched;
 
-  always_latch
-    if (!clk) enable_latched = enable;
+  urbal_reset_latch_low u_latch (
+    .D       (enable),
+    .GATE_N  (clk),
+    .RESET_B (awake),
+    .Q       (enable_latched)
+  );
 
-  assign gclk = clk & enable_latched & awake;
+  assign gclk = clk & enable_latched;
+
+endmodule
+
+
+// ----------------------------------------------------------------------------
+// Latches with asynchronous reset
+// ----------------------------------------------------------------------------
+// Synthesis puts the kit's sg13g2_dlhrq_1 and sg13g2_dllrq_1 in their place,
+// so the pin names are the kit's. read_slang would fold a behavioural reset
+// into the latch's gate and data, and that form races the closing gate
+// against the returning data when the reset lets go.
+
+module urbal_reset_latch (
+    input  logic D,
+    input  logic GATE,
+    input  logic RESET_B,
+    output logic Q
+);
+
+  always_latch
+    if (!RESET_B)  Q = 1'b0;
+    else if (GATE) Q = D;
+
+endmodule
+
+
+module urbal_reset_latch_low (
+    input  logic D,
+    input  logic GATE_N,
+    input  logic RESET_B,
+    output logic Q
+);
+
+  always_latch
+    if (!RESET_B)     Q = 1'b0;
+    else if (!GATE_N) Q = D;
 
 endmodule

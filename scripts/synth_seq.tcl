@@ -8,8 +8,13 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set out     $::env(SEQ_OUT)
 
 read_liberty -lib $liberty
-read_slang --keep-hierarchy --top urbal_seq rtl/urbal_seq.sv
+read_slang --keep-hierarchy --top urbal_seq rtl/urbal_seq.sv \
+  --blackboxed-module urbal_reset_latch --blackboxed-module urbal_reset_latch_low
 hierarchy -top urbal_seq
+
+# Reset latches as the kit's cells, whose pins they share
+chtype -map urbal_reset_latch sg13g2_dlhrq_1
+chtype -map urbal_reset_latch_low sg13g2_dllrq_1
 
 # Parts on their own rails
 # The always-on and gated parts stay modules of their own, and the clock
