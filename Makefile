@@ -25,11 +25,8 @@ $(SEQ)/urbal_seq.json $(SEQ)/urbal_seq.v: rtl/urbal_seq.sv scripts/synth_seq.tcl
 	SEQ_OUT=$(SEQ) TMPDIR=/tmp yosys -c scripts/synth_seq.tcl > $(SEQ)/yosys.log 2>&1 \
 	  || (tail -20 $(SEQ)/yosys.log; exit 1)
 
-# The always-on part keeps VDD, the gated part's VDD becomes VDDG in the
-# top level, and the macro puts each part on its own rail.
 $(SEQ)/urbal_seq.sp: $(SEQ)/urbal_seq.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) --spice $@ \
-	  --supply urbal_seq_gated=VDDG
+	$(PYTHON) scripts/netlist_spice.py $< --top urbal_seq --cells $(CELLS_SP) --spice $@
 
 # Functional cell models come from the Liberty file, because Icarus can't
 # read the specify blocks of the kit's own Verilog.

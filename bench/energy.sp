@@ -45,11 +45,10 @@ Cdout15 dout15 0 10f
 * Supply terminals of the blocks
 * ----------------------------------------------------------------------------
 * The VDDPG blocks are counted at their own terminals and in total at the
-* header's VDDP terminal, which also takes the rail's leakage. The
-* sequencer's two parts are counted together.
+* header's VDDP terminal, which also takes the rail's leakage.
 
-.probe I(Xseq_aon,6) I(Xseq_gated,88) I(Xbuf_sleep,3) I(Xbuf_clamp,3) I(Xbuf_pch,3)
-+ I(Xbuf_wr,3) I(Xbuf_rd,3) I(Xhead_p,2) I(Xdec_w,22) I(Xdec_r,22) I(Xrep,3) I(Xrep_rd,3) I(Xrep_rwl,4)
+.probe I(Xseq,90) I(Xbuf_sleep,3) I(Xbuf_clamp,3) I(Xbuf_pch,3) I(Xbuf_wr,3) I(Xbuf_rd,3)
++ I(Xhead_p,2) I(Xdec_w,22) I(Xdec_r,22) I(Xrep,3) I(Xrep_rd,3) I(Xrep_rwl,4)
 + I(Xwwl0,4) I(Xwwl1,4) I(Xwwl2,4) I(Xwwl3,4) I(Xwwl4,4) I(Xwwl5,4)
 + I(Xwwl6,4) I(Xwwl7,4) I(Xwwl8,4) I(Xwwl9,4) I(Xwwl10,4) I(Xwwl11,4)
 + I(Xwwl12,4) I(Xwwl13,4) I(Xwwl14,4) I(Xwwl15,4) I(Xrwl0,4) I(Xrwl1,4)
@@ -65,7 +64,7 @@ Cdout15 dout15 0 10f
 .control
 save i(VDDA) i(VDDP) vdda vddp dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-save xseq_aon:vdd#branch xseq_gated:vdd#branch xbuf_sleep:vdd#branch xbuf_clamp:vdd#branch xbuf_pch:vdd#branch
+save xseq:vdd#branch xbuf_sleep:vdd#branch xbuf_clamp:vdd#branch xbuf_pch:vdd#branch
 + xbuf_wr:vdd#branch xbuf_rd:vdd#branch xhead_p:vin#branch xdec_w:vddpg#branch
 + xdec_r:vddpg#branch xrep:vddpg#branch xrep_rd:vddpg#branch xrep_rwl:vddpg#branch
 + xwwl0:vddpg#branch xwwl1:vddpg#branch xwwl2:vddpg#branch xwwl3:vddpg#branch
@@ -100,7 +99,6 @@ let i_rwl = i(xrwl0:vddpg) + i(xrwl1:vddpg) + i(xrwl2:vddpg) + i(xrwl3:vddpg)
 let i_rwl = i_rwl + i(xrwl4:vddpg) + i(xrwl5:vddpg) + i(xrwl6:vddpg) + i(xrwl7:vddpg)
 let i_rwl = i_rwl + i(xrwl8:vddpg) + i(xrwl9:vddpg) + i(xrwl10:vddpg) + i(xrwl11:vddpg)
 let i_rwl = i_rwl + i(xrwl12:vddpg) + i(xrwl13:vddpg) + i(xrwl14:vddpg) + i(xrwl15:vddpg)
-let i_seq = i(xseq_aon:vdd) + i(xseq_gated:vdd)
 let i_ls_vddp = i(xls0:vddp) + i(xls1:vddp) + i(xls2:vddp) + i(xls3:vddp)
 let i_ls_vddp = i_ls_vddp + i(xls4:vddp) + i(xls5:vddp) + i(xls6:vddp) + i(xls7:vddp)
 let i_ls_vddp = i_ls_vddp + i(xls8:vddp) + i(xls9:vddp) + i(xls10:vddp) + i(xls11:vddp)
@@ -136,13 +134,8 @@ while k < 4
   let e_vddpg_leak_pj = q_b * v_p * 1e12
   echo
   echo "read $&k by block, pJ"
-
-  * sequencer, both parts, the gated one also inside the header's total
   let q_b = 0
-  meas tran q_b integ i(xseq_gated:vdd) from=$&from to=$&to
-  let e_vddpg_leak_pj = e_vddpg_leak_pj - q_b * v_p * 1e12
-  let q_b = 0
-  meas tran q_b integ i_seq from=$&from to=$&to
+  meas tran q_b integ i(xseq:vdd) from=$&from to=$&to
   let e_b = q_b * v_p * 1e12
   let e_vddp_rest_pj = e_vddp_rest_pj - e_b
   echo "  vddp  seq         $&e_b"
@@ -160,19 +153,16 @@ while k < 4
   meas tran q_b integ i(xbuf_pch:vdd) from=$&from to=$&to
   let e_b = q_b * v_p * 1e12
   let e_vddp_rest_pj = e_vddp_rest_pj - e_b
-  let e_vddpg_leak_pj = e_vddpg_leak_pj - e_b
   echo "  vddp  buf_pch     $&e_b"
   let q_b = 0
   meas tran q_b integ i(xbuf_wr:vdd) from=$&from to=$&to
   let e_b = q_b * v_p * 1e12
   let e_vddp_rest_pj = e_vddp_rest_pj - e_b
-  let e_vddpg_leak_pj = e_vddpg_leak_pj - e_b
   echo "  vddp  buf_wr      $&e_b"
   let q_b = 0
   meas tran q_b integ i(xbuf_rd:vdd) from=$&from to=$&to
   let e_b = q_b * v_p * 1e12
   let e_vddp_rest_pj = e_vddp_rest_pj - e_b
-  let e_vddpg_leak_pj = e_vddpg_leak_pj - e_b
   echo "  vddp  buf_rd      $&e_b"
   let q_b = 0
   meas tran q_b integ i(xdec_w:vddpg) from=$&from to=$&to
@@ -220,7 +210,6 @@ while k < 4
   meas tran q_b integ i_ls_vddp from=$&from to=$&to
   let e_b = q_b * v_p * 1e12
   let e_vddp_rest_pj = e_vddp_rest_pj - e_b
-  let e_vddpg_leak_pj = e_vddpg_leak_pj - e_b
   echo "  vddp  ls_vddp     $&e_b"
   let q_b = 0
   meas tran q_b integ i(xcore:vdda) from=$&from to=$&to

@@ -48,14 +48,12 @@ Cdout15 dout15 0 10f
 + I(Xls11,4) I(Xls12,4) I(Xls13,4) I(Xls14,4) I(Xls15,4)
 
 * VDDP
-.probe I(Xseq_aon,6) I(Xbuf_sleep,3) I(Xbuf_clamp,3) I(Xhead_p,2) I(Xhead_p,4)
-+ I(Xhead_a,4)
+.probe I(Xseq,90) I(Xbuf_sleep,3) I(Xbuf_clamp,3) I(Xbuf_pch,3) I(Xbuf_wr,3)
++ I(Xbuf_rd,3) I(Xhead_p,2) I(Xhead_p,4) I(Xhead_a,4) I(Xls0,5) I(Xls1,5)
++ I(Xls2,5) I(Xls3,5) I(Xls4,5) I(Xls5,5) I(Xls6,5) I(Xls7,5) I(Xls8,5)
++ I(Xls9,5) I(Xls10,5) I(Xls11,5) I(Xls12,5) I(Xls13,5) I(Xls14,5) I(Xls15,5)
 
 * gated rails
-.probe I(Xseq_gated,88) I(Xbuf_pch,3) I(Xbuf_wr,3) I(Xbuf_rd,3) I(Xls0,5)
-+ I(Xls1,5) I(Xls2,5) I(Xls3,5) I(Xls4,5) I(Xls5,5) I(Xls6,5) I(Xls7,5)
-+ I(Xls8,5) I(Xls9,5) I(Xls10,5) I(Xls11,5) I(Xls12,5) I(Xls13,5) I(Xls14,5)
-+ I(Xls15,5)
 .probe I(Xdec_w,22) I(Xdec_r,22) I(Xrep,3) I(Xrep_rd,3) I(Xrep_rwl,4)
 + I(Xrwl_det,4) I(Xwwl0,4) I(Xwwl1,4) I(Xwwl2,4) I(Xwwl3,4) I(Xwwl4,4)
 + I(Xwwl5,4) I(Xwwl6,4) I(Xwwl7,4) I(Xwwl8,4) I(Xwwl9,4) I(Xwwl10,4)
@@ -72,15 +70,15 @@ save xcore:vdda#branch xhead_a:vin#branch xls0:vdda#branch xls1:vdda#branch
 + xls2:vdda#branch xls3:vdda#branch xls4:vdda#branch xls5:vdda#branch
 + xls6:vdda#branch xls7:vdda#branch xls8:vdda#branch xls9:vdda#branch
 + xls10:vdda#branch xls11:vdda#branch xls12:vdda#branch xls13:vdda#branch
-+ xls14:vdda#branch xls15:vdda#branch xseq_aon:vdd#branch xbuf_sleep:vdd#branch
-+ xbuf_clamp:vdd#branch xhead_p:vin#branch xhead_p:vddp#branch
-+ xhead_a:vddp#branch xseq_gated:vdd#branch xbuf_pch:vdd#branch
-+ xbuf_wr:vdd#branch xbuf_rd:vdd#branch xls0:vddp#branch xls1:vddp#branch
-+ xls2:vddp#branch xls3:vddp#branch xls4:vddp#branch xls5:vddp#branch
-+ xls6:vddp#branch xls7:vddp#branch xls8:vddp#branch xls9:vddp#branch
-+ xls10:vddp#branch xls11:vddp#branch xls12:vddp#branch xls13:vddp#branch
-+ xls14:vddp#branch xls15:vddp#branch xdec_w:vddpg#branch xdec_r:vddpg#branch
-+ xrep:vddpg#branch xrep_rd:vddpg#branch xrep_rwl:vddpg#branch xrwl_det:vddpg#branch
++ xls14:vdda#branch xls15:vdda#branch xseq:vdd#branch xbuf_sleep:vdd#branch
++ xbuf_clamp:vdd#branch xbuf_pch:vdd#branch xbuf_wr:vdd#branch
++ xbuf_rd:vdd#branch xhead_p:vin#branch xhead_p:vddp#branch
++ xhead_a:vddp#branch xls0:vddp#branch xls1:vddp#branch xls2:vddp#branch
++ xls3:vddp#branch xls4:vddp#branch xls5:vddp#branch xls6:vddp#branch
++ xls7:vddp#branch xls8:vddp#branch xls9:vddp#branch xls10:vddp#branch
++ xls11:vddp#branch xls12:vddp#branch xls13:vddp#branch xls14:vddp#branch
++ xls15:vddp#branch xdec_w:vddpg#branch xdec_r:vddpg#branch xrep:vddpg#branch
++ xrep_rd:vddpg#branch xrep_rwl:vddpg#branch xrwl_det:vddpg#branch
 + xwwl0:vddpg#branch xwwl1:vddpg#branch xwwl2:vddpg#branch xwwl3:vddpg#branch
 + xwwl4:vddpg#branch xwwl5:vddpg#branch xwwl6:vddpg#branch xwwl7:vddpg#branch
 + xwwl8:vddpg#branch xwwl9:vddpg#branch xwwl10:vddpg#branch
@@ -122,13 +120,14 @@ echo "i_vddp_na = $&i_vddp_na"
 
 let vdda_core      = i(xcore:vdda)
 let vdda_head_a    = i(xhead_a:vin)
-let vddp_seq       = i(xseq_aon:vdd)
+let vddp_seq       = i(xseq:vdd)
 let vddp_buf_sleep = i(xbuf_sleep:vdd)
 let vddp_buf_clamp = i(xbuf_clamp:vdd)
+let vddp_buf_pch   = i(xbuf_pch:vdd)
+let vddp_buf_wr    = i(xbuf_wr:vdd)
+let vddp_buf_rd    = i(xbuf_rd:vdd)
 let vddp_head_p    = i(xhead_p:vin) + i(xhead_p:vddp)
 let vddp_head_a    = i(xhead_a:vddp)
-let vddpg_seq      = i(xseq_gated:vdd)
-let vddpg_buf      = i(xbuf_pch:vdd) + i(xbuf_wr:vdd) + i(xbuf_rd:vdd)
 let vddpg_dec_w    = i(xdec_w:vddpg)
 let vddpg_dec_r    = i(xdec_r:vddpg)
 let vddpg_rep      = i(xrep:vddpg) + i(xrep_rd:vddpg)
@@ -137,10 +136,10 @@ let vdda_ls = i(xls0:vdda) + i(xls1:vdda) + i(xls2:vdda) + i(xls3:vdda)
 let vdda_ls = vdda_ls + i(xls4:vdda) + i(xls5:vdda) + i(xls6:vdda) + i(xls7:vdda)
 let vdda_ls = vdda_ls + i(xls8:vdda) + i(xls9:vdda) + i(xls10:vdda) + i(xls11:vdda)
 let vdda_ls = vdda_ls + i(xls12:vdda) + i(xls13:vdda) + i(xls14:vdda) + i(xls15:vdda)
-let vddpg_ls = i(xls0:vddp) + i(xls1:vddp) + i(xls2:vddp) + i(xls3:vddp)
-let vddpg_ls = vddpg_ls + i(xls4:vddp) + i(xls5:vddp) + i(xls6:vddp) + i(xls7:vddp)
-let vddpg_ls = vddpg_ls + i(xls8:vddp) + i(xls9:vddp) + i(xls10:vddp) + i(xls11:vddp)
-let vddpg_ls = vddpg_ls + i(xls12:vddp) + i(xls13:vddp) + i(xls14:vddp) + i(xls15:vddp)
+let vddp_ls = i(xls0:vddp) + i(xls1:vddp) + i(xls2:vddp) + i(xls3:vddp)
+let vddp_ls = vddp_ls + i(xls4:vddp) + i(xls5:vddp) + i(xls6:vddp) + i(xls7:vddp)
+let vddp_ls = vddp_ls + i(xls8:vddp) + i(xls9:vddp) + i(xls10:vddp) + i(xls11:vddp)
+let vddp_ls = vddp_ls + i(xls12:vddp) + i(xls13:vddp) + i(xls14:vddp) + i(xls15:vddp)
 let vddpg_wl = i(xrep_rwl:vddpg) + i(xwwl0:vddpg) + i(xwwl1:vddpg) + i(xwwl2:vddpg)
 let vddpg_wl = vddpg_wl + i(xwwl3:vddpg) + i(xwwl4:vddpg) + i(xwwl5:vddpg) + i(xwwl6:vddpg)
 let vddpg_wl = vddpg_wl + i(xwwl7:vddpg) + i(xwwl8:vddpg) + i(xwwl9:vddpg) + i(xwwl10:vddpg)
@@ -155,11 +154,12 @@ let vddag_wd = vddag_wd + i(xwd4:vddag) + i(xwd5:vddag) + i(xwd6:vddag) + i(xwd7
 let vddag_wd = vddag_wd + i(xwd8:vddag) + i(xwd9:vddag) + i(xwd10:vddag) + i(xwd11:vddag)
 let vddag_wd = vddag_wd + i(xwd12:vddag) + i(xwd13:vddag) + i(xwd14:vddag) + i(xwd15:vddag)
 let vdda_blocks = vdda_core + vdda_ls + vdda_head_a
-let vddp_blocks = vddp_seq + vddp_buf_sleep + vddp_buf_clamp + vddp_head_p + vddp_head_a
+let vddp_blocks = vddp_seq + vddp_buf_sleep + vddp_buf_clamp + vddp_buf_pch + vddp_buf_wr
+let vddp_blocks = vddp_blocks + vddp_buf_rd + vddp_head_p + vddp_head_a + vddp_ls
 
 foreach block vdda_core vdda_ls vdda_head_a vdda_blocks vddp_seq vddp_buf_sleep
-+ vddp_buf_clamp vddp_head_p vddp_head_a vddp_blocks vddpg_seq vddpg_buf vddpg_ls
-+ vddpg_dec_w vddpg_dec_r vddpg_rep vddpg_wl vddpg_det vddag_wd
++ vddp_buf_clamp vddp_buf_pch vddp_buf_wr vddp_buf_rd vddp_head_p vddp_head_a
++ vddp_ls vddp_blocks vddpg_dec_w vddpg_dec_r vddpg_rep vddpg_wl vddpg_det vddag_wd
   let i_b = 1
   meas tran i_b avg $block from=$&from to=$&to
   let i_b_na = i_b * 1e9

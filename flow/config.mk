@@ -10,10 +10,6 @@ export VERILOG_FILES      = $(URBAL_ROOT)/rtl/urbal_seq.sv
 export SDC_FILE           = $(URBAL_ROOT)/flow/urbal_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The sequencer's reset latches become the kit's cells, as in make seq
-export SYNTH_BLACKBOXES       = urbal_reset_latch urbal_reset_latch_low
-export SYNTH_CANONICALIZE_TCL = $(URBAL_ROOT)/flow/map_latches.tcl
-
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------

@@ -73,8 +73,3 @@ set_output_delay {*}$outside -max 253 -clock_fall $analog_outputs
 set_output_delay {*}$outside -min 0   -add_delay $analog_outputs
 set_output_delay {*}$outside -max 263 [get_ports pch_b]
 set_output_delay {*}$outside -min 0   [get_ports pch_b]
-
-# RST_N also reaches sleep and clamp through one gate, which holds the
-# header off while VDDP ramps. A reset may raise them at any time and never
-# lowers them, so that path has no timing to meet.
-set_false_path -from [get_ports rst_n] -to [get_ports {sleep clamp}]

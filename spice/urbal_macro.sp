@@ -10,50 +10,20 @@
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-* Only the MEN state stays on VDDP. The other registers, the clock gates and
-* the DOUT latches run from VDDPG, and clamp holds them all at 0.
 
-Xseq_aon CLK RST_N MEN sleep clamp VDDP VSS urbal_seq_aon
-
-Xseq_gated CLK MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
+Xseq CLK RST_N MEN WEN REN ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + rep_done rwl_busy ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15
 + raq0 raq1 raq2 raq3 waq0 waq1 waq2 waq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ rep_start wr_en rd_en pch_b clamp VDDPG VSS urbal_seq_gated
++ rep_start wr_en rd_en pch_b sleep clamp VDDP VSS urbal_seq
 
 * Drivers of the wide control nets
 * sleep drives both header gate drives, clamp the 33 word-line, 16 shifter,
-* replica and detector clamps and the output clamps, pch_b the 16 precharge
-* gates along a 128 um wire. The buffers of gated signals sit on VDDPG.
-Xbuf_sleep sleep_buf sleep VDDP  VSS sg13g2_buf_1
-Xbuf_clamp clamp_buf clamp VDDP  VSS sg13g2_buf_8
-Xbuf_pch   pch_buf   pch_b VDDPG VSS sg13g2_buf_2  $ 30 fF of gates and wire, neither edge is timing critical
-Xbuf_wr    wr_buf    wr_en VDDPG VSS sg13g2_buf_2
-Xbuf_rd    rd_buf    rd_en VDDPG VSS sg13g2_buf_2
-
-* Output clamps
-* DOUT and pch_buf leave VDDPG, so with the header off their drivers have
-* no supply. An NMOS on clamp_buf holds each at VSS, which keeps precharge
-* on and DOUT low in sleep. While clamp is high and VDDPG is up, the DOUT
-* latches and pch_b are held at 0 as well, so no clamp ever fights its
-* driver and the minimum device, which only has to beat leakage, serves.
-XMCpch  pch_buf clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout0  DOUT0  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout1  DOUT1  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout2  DOUT2  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout3  DOUT3  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout4  DOUT4  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout5  DOUT5  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout6  DOUT6  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout7  DOUT7  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout8  DOUT8  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout9  DOUT9  clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout10 DOUT10 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout11 DOUT11 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout12 DOUT12 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout13 DOUT13 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout14 DOUT14 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCout15 DOUT15 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* replica and detector clamps, pch_b the 16 precharge gates along a 128 um wire.
+Xbuf_sleep sleep_buf sleep VDDP VSS sg13g2_buf_1
+Xbuf_clamp clamp_buf clamp VDDP VSS sg13g2_buf_8
+Xbuf_pch   pch_buf   pch_b VDDP VSS sg13g2_buf_2  $ 30 fF of gates and wire, neither edge is timing critical
+Xbuf_wr    wr_buf    wr_en VDDP VSS sg13g2_buf_2
+Xbuf_rd    rd_buf    rd_en VDDP VSS sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
 * Wire estimates
@@ -68,7 +38,7 @@ XMCout15 DOUT15 clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * control nets
 Cw_pch     pch_buf   VSS 26f   $ 16 precharge gates, 128 um
-Cw_clamp   clamp_buf VSS 84f   $ both word-line driver columns, the shifter row and the DOUT pins, 416 um
+Cw_clamp   clamp_buf VSS 58f   $ both word-line driver columns and the shifter row, 288 um
 Cw_sleep   sleep_buf VSS 26f   $ both headers along the lower edge, 128 um
 Cw_start   rep_start VSS 4f    $ strip corner to the replica, 20 um
 Cw_done    rep_done  VSS 4f    $ as rep_start
@@ -151,9 +121,9 @@ Xdec_r raq0 raq1 raq2 raq3 rd_buf rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel
 Xrep rep_start rep_done VDDPG VSS urbal_replica
 
 * Replica done clamp
-* rep_done is held low in sleep like rwl_rep and the shifter outputs.
-* rep_start is low whenever clamp is high, so the clamp never fights the
-* replica.
+* rep_done leaves VDDPG for the always-on sequencer, so it is held low in
+* sleep like rwl_rep and the shifter outputs. rep_start is low whenever
+* clamp is high, so the clamp never fights the replica.
 XMCdone rep_done clamp_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only fights leakage
 
 * Replica read word line
@@ -255,23 +225,22 @@ Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 * ----------------------------------------------------------------------------
 * Level-up shifters
 * ----------------------------------------------------------------------------
-* On VDDPG, since nothing of the read path has to be powered in sleep
 
-Xls0 SO0 clamp_buf ls0 VDDA VDDPG VSS urbal_level_shifter
-Xls1 SO1 clamp_buf ls1 VDDA VDDPG VSS urbal_level_shifter
-Xls2 SO2 clamp_buf ls2 VDDA VDDPG VSS urbal_level_shifter
-Xls3 SO3 clamp_buf ls3 VDDA VDDPG VSS urbal_level_shifter
-Xls4 SO4 clamp_buf ls4 VDDA VDDPG VSS urbal_level_shifter
-Xls5 SO5 clamp_buf ls5 VDDA VDDPG VSS urbal_level_shifter
-Xls6 SO6 clamp_buf ls6 VDDA VDDPG VSS urbal_level_shifter
-Xls7 SO7 clamp_buf ls7 VDDA VDDPG VSS urbal_level_shifter
-Xls8 SO8 clamp_buf ls8 VDDA VDDPG VSS urbal_level_shifter
-Xls9 SO9 clamp_buf ls9 VDDA VDDPG VSS urbal_level_shifter
-Xls10 SO10 clamp_buf ls10 VDDA VDDPG VSS urbal_level_shifter
-Xls11 SO11 clamp_buf ls11 VDDA VDDPG VSS urbal_level_shifter
-Xls12 SO12 clamp_buf ls12 VDDA VDDPG VSS urbal_level_shifter
-Xls13 SO13 clamp_buf ls13 VDDA VDDPG VSS urbal_level_shifter
-Xls14 SO14 clamp_buf ls14 VDDA VDDPG VSS urbal_level_shifter
-Xls15 SO15 clamp_buf ls15 VDDA VDDPG VSS urbal_level_shifter
+Xls0 SO0 clamp_buf ls0 VDDA VDDP VSS urbal_level_shifter
+Xls1 SO1 clamp_buf ls1 VDDA VDDP VSS urbal_level_shifter
+Xls2 SO2 clamp_buf ls2 VDDA VDDP VSS urbal_level_shifter
+Xls3 SO3 clamp_buf ls3 VDDA VDDP VSS urbal_level_shifter
+Xls4 SO4 clamp_buf ls4 VDDA VDDP VSS urbal_level_shifter
+Xls5 SO5 clamp_buf ls5 VDDA VDDP VSS urbal_level_shifter
+Xls6 SO6 clamp_buf ls6 VDDA VDDP VSS urbal_level_shifter
+Xls7 SO7 clamp_buf ls7 VDDA VDDP VSS urbal_level_shifter
+Xls8 SO8 clamp_buf ls8 VDDA VDDP VSS urbal_level_shifter
+Xls9 SO9 clamp_buf ls9 VDDA VDDP VSS urbal_level_shifter
+Xls10 SO10 clamp_buf ls10 VDDA VDDP VSS urbal_level_shifter
+Xls11 SO11 clamp_buf ls11 VDDA VDDP VSS urbal_level_shifter
+Xls12 SO12 clamp_buf ls12 VDDA VDDP VSS urbal_level_shifter
+Xls13 SO13 clamp_buf ls13 VDDA VDDP VSS urbal_level_shifter
+Xls14 SO14 clamp_buf ls14 VDDA VDDP VSS urbal_level_shifter
+Xls15 SO15 clamp_buf ls15 VDDA VDDP VSS urbal_level_shifter
 
 .ends urbal_macro

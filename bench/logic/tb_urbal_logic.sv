@@ -364,14 +364,6 @@ module tb_urbal_logic;
       if (!accept && (WEN || REN)) ignored++;
       if (accept && WEN && REN) collisions++;
       men_q_expected = MEN;
-
-      // The gated part is held at 0 from the edge that samples MEN low
-      if (!men_q_expected) begin
-        dout_expected       = 16'h0000;
-        read_addr_expected  = '0;
-        write_addr_expected = '0;
-        din_expected        = '0;
-      end
     end
     clamp_high_expected = ~(men_q_expected & awake_fall_expected);
 

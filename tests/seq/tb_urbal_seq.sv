@@ -144,25 +144,8 @@ module tb_urbal_seq;
     @(posedge clk); #5; men = 1'b0; wen = 1'b1; addr = 4'h7; din = 16'h0F0F;
     @(posedge clk); #1;
     check(sleep === 1'b1 && clamp === 1'b1, "sleep and clamps at the edge that samples MEN low");
-    check(dout === 16'h0000, "DOUT low from the edge that samples MEN low");
-    check(read_addr_q === 4'h0 && write_addr_q === 4'h0 && din_q === 16'h0000,
-          "gated registers cleared in sleep");
     #100;
     check(wr_en === 1'b0 && words[7] === 16'hDEAD, "write ignored when MEN is sampled low");
-
-    // Wake: DOUT stays low until the first read
-    @(negedge clk); #5; men = 1'b1; wen = 1'b0; ren = 1'b0;
-    @(posedge clk); #1;
-    check(sleep === 1'b0 && clamp === 1'b1 && dout === 16'h0000, "DOUT low at the wake edge");
-    @(negedge clk); #1;
-    check(clamp === 1'b0 && dout === 16'h0000, "DOUT low once the clamps let go");
-    idle();
-    @(negedge clk); #1;
-    check(dout === 16'h0000, "DOUT low through an idle cycle after wake");
-    #(HALF - 10); ren = 1'b1; addr = 4'h3;
-    @(posedge clk); #5; ren = 1'b0;
-    #(HALF - 50);
-    check(dout === 16'hA5A5, "first read after wake drives DOUT");
 
     check(wl_addr_moved === 1'b0, "decoder inputs and data never moved while a word line was high");
 

@@ -1,8 +1,0 @@
-* ----------------------------------------------------------------------------
-* split_cells.sp  two kit cell pin lists for the netlist writer test
-* ----------------------------------------------------------------------------
-
-.subckt sg13g2_inv_1 Y A VDD VSS
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-.ends
