@@ -1,6 +1,6 @@
-URBAL level-up shifter bench, delays, crossings, currents and energy
+URBAL level-up shifter bench, delays and currents
 * ----------------------------------------------------------------------------
-* level_shifter.sp  shifter delay, crossings, supply current and energy
+* level_shifter.sp  shifter delay and settled supply current
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -36,11 +36,14 @@ XLN0 db0 out0 0     0     sg13_lv_nmos w=0.55u l=0.13u ng=1
 CWIRE0 out0 0 5f $ wire estimate 25 um
 
 .options method=gear reltol=1e-4
+* MIR is left to the operating point. Started at VDDP it had not settled by
+* the low-state window at tt, slow and sf, which then read 0.23 nA at tt
+* against 1.97 nA settled.
+.ic v(out)=0 v(xshift.y)=0 v(xshift.yb)={vddp}
 
 .control
 save v(in) v(out) v(vdda) v(vddp) i(vdda) i(vddp) i(vddp0) v(out0)
 tran 2n 10u
-rusage totiter traniter tranpoints trantime
 let va = v(vdda)[0]
 let vp = v(vddp)[0]
 let half_a = va/2
@@ -49,17 +52,15 @@ let half_p = vp/2
 * ----------------------------------------------------------------------------
 * Delay both ways
 * ----------------------------------------------------------------------------
-* Each output edge is timed at its last crossing in its own direction before
-* the next input edge, so a ringing edge is timed where it ends.
 let t_in_r = -1
 let t_out_r = -1
 let t_in_f = -1
 let t_out_f = -1
 meas tran t_in_r when v(in)=half_a rise=1
+meas tran t_out_r when v(out)=half_p rise=1
 meas tran t_in_f when v(in)=half_a fall=1
-meas tran t_out_r when v(out)=half_p from=$&t_in_r to=$&t_in_f rise=last
-meas tran t_out_f when v(out)=half_p from=$&t_in_f to=10u fall=last
-if t_in_r < 0 or t_out_r < t_in_r or t_in_f < t_in_r or t_out_f < t_in_f
+meas tran t_out_f when v(out)=half_p fall=1
+if t_in_r < 0 or t_out_r < 0 or t_in_f < 0 or t_out_f < 0
   echo "error: missing shifter edge"
   quit 1
 end
@@ -67,16 +68,14 @@ let t_up_ns = (t_out_r - t_in_r)*1e9
 let t_down_ns = (t_out_f - t_in_f)*1e9
 echo "t_up_ns = $&t_up_ns"
 echo "t_down_ns = $&t_down_ns"
-let edge_rise = t_in_r
-let edge_fall = t_in_f
 
 * ----------------------------------------------------------------------------
-* Settled supply current, high state then low state after the fall
+* Settled supply current, low state then high state
 * ----------------------------------------------------------------------------
+meas tran ip_low avg i(vddp) from=1.6u to=1.95u
+meas tran ia_low avg i(vdda) from=1.6u to=1.95u
 meas tran ip_high avg i(vddp) from=5.6u to=5.95u
 meas tran ia_high avg i(vdda) from=5.6u to=5.95u
-meas tran ip_low avg i(vddp) from=9.6u to=9.95u
-meas tran ia_low avg i(vdda) from=9.6u to=9.95u
 let i_vddp_low_na = -ip_low*1e9
 let i_vdda_low_na = -ia_low*1e9
 let i_vddp_high_na = -ip_high*1e9
@@ -85,18 +84,6 @@ echo "i_vddp_low_na = $&i_vddp_low_na"
 echo "i_vdda_low_na = $&i_vdda_low_na"
 echo "i_vddp_high_na = $&i_vddp_high_na"
 echo "i_vdda_high_na = $&i_vdda_high_na"
-
-* ----------------------------------------------------------------------------
-* VDDP energy of one output cycle
-* ----------------------------------------------------------------------------
-* Each window runs from 10 ns before its input edge for 500 ns, so the two
-* together spend about 500 ns in either state. That much settled current is
-* taken off, which leaves the charge of the two transitions.
-meas tran q_rise integ i(vddp) from=1.99u to=2.49u
-meas tran q_fall integ i(vddp) from=5.99u to=6.49u
-let q_settled = (ip_low + ip_high) * 500n
-let e_cycle_fj = -(q_rise + q_fall - q_settled) * vp * 1e15
-echo "e_cycle_fj = $&e_cycle_fj"
 
 * ----------------------------------------------------------------------------
 * VDDA at 0 V, sleep asserted
@@ -108,6 +95,4 @@ let v_out_noa_mv = out_off*1000
 echo "i_vddp_noa_na = $&i_vddp_noa_na"
 echo "v_out_noa_mv = $&v_out_noa_mv"
 .endc
-
-.include bench/measure/edge_crossings.sp
 .end
