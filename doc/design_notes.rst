@@ -168,6 +168,63 @@ run). That is the stall of note 4.20, which the tie's fight with XMN1 makes
 worse at slow. The shifter is unchanged, and the figures of this note are
 the third recorded attempt at its settled current.
 
+2.7 Regenerative level shifter, tried and taken out
+---------------------------------------------------
+The current-mirror shifter of notes 2.2 to 2.6 cuts its own mirror with a
+branch switch gated by Y, so at slow Y crosses the output buffer's trip with
+no device driving it (216 ns rise against 4.1 ns at tt), and at sf the
+output rings. A Wilson-mirror shifter was designed to replace it, taken from "A
+Subthreshold to Above-Threshold Level Shifter Comprising a Wilson Current
+Mirror" (Luetkemeier and Rueckert, IEEE Transactions on Circuits and
+Systems II, 2010) and "A Wide-Range Level Shifter Using a Modified Wilson
+Current Mirror Hybrid Buffer" (Luo, Huang and Chu, IEEE Transactions on
+Circuits and Systems I, 2014), with its own sizes on this kit. The branch
+holds no switch, so Y is driven through both edges by devices that are on,
+and the mirror current ends by itself once Y reaches VDDP. MIR and SINK rest
+on long PMOS holders with their gates on VDDA, whose gate drive of VDDP
+minus VDDA keeps them weaker than the pull-downs. The SINK holder is opened
+from OUT, so the fight with the input device ends from the buffered output.
+
+The first form of it stopped read_worst at slow (sample 10, time step too
+small at 16.4866 us, node pch_b). At slow INB rises only once IN is below
+about 0.05 V, so SINK floated after XMN1 turned off and the falling mirror
+pulled it to -0.25 V. A minimum NMOS (XMNK) driven from a second inverter
+now holds SINK low until INB is up, and all 16 samples run through.
+
+The figures below are from the level_shifter bench on the schematic, run by
+signoff sim at each corner. Every corner and every supply crossing gave
+exactly one output crossing per input edge.
+
+======  =========  =========  =============  ==============  ===========
+corner  rise (ns)  fall (ns)  VDDP low (nA)  VDDP high (nA)  cycle (fJ)
+======  =========  =========  =============  ==============  ===========
+tt      1.18       1.59       0.076          0.091           25.3
+slow    6.69       8.88       0.006          0.006           18.7
+fast    0.61       0.90       5.86           8.64            37.0
+sf      3.25       5.83       0.094          0.096           42.2
+fs      1.24       2.08       1.40           1.16            20.0
+======  =========  =========  =============  ==============  ===========
+
+At the supply crossings the slowest edge was the rise at slow with VDDA
+0.7 V, VDDP 1.08 V and -20 C (7.97 ns), and the highest settled current
+8.73 nA at fast with VDDA 0.5 V, VDDP 1.32 V and 85 C. The dc-path check of
+the shifter alone at slow (scripts/dc_path.py --block urbal_level_shifter)
+listed no node of 130 in sleep, idle, write or read. The read_worst bench at
+slow gave 0.351 us for the slowest of 256 cells against 0.633 us with the
+first shifter, and core_read at tt on the extracted core 7.50 ns.
+
+In the whole macro it failed where the first shifter passes. A signoff run
+of the configuration with it (outside CI, on 0bed0d9 with the new shifter,
+extracted core) read 6 wrong bits of 128 in the pattern bench at sf and 15
+wrong bits of 48 in the access bench at slow, with no access figure, and the
+pattern run at slow stopped at 120.062 us. The pattern runs at tt, fast and
+fs read every bit, and the hold bench at tt gave 20.9 nA from VDDP in
+retention against 51.2 nA, 0.83 nA of it in the shifters. The cut of note
+4.23 traced the slow case to DOUT latches that leave their state at one
+time point while the sense outputs move. Since a locked row that was met
+would no longer be, the first shifter stays in the macro, and the second
+form waits for that solver fault to be removed.
+
 3. Periphery
 ============
 
@@ -697,6 +754,85 @@ again xseq.n91, so the 16 bits of that last read count as wrong. That
 crossing pairs the slow PMOS of fs with -20 C and VDDP 1.08 V, which is where
 the shifter stall of note 4.20 appears at slow too. The three other sf and
 fs crossings read every bit right.
+
+With the shifter of note 2.7 the level_shifter bench was run at every
+crossing (signoff sim with the make crossings settings, schematic). Every run
+gave exactly one output crossing per input edge, and the delays below. The
+highest settled VDDP current was 8.73 nA, at fast low-hot. The access and
+pattern benches were not run again at the crossings with that shifter.
+
+=====  ==================  ==================
+Skew   Low-hot rise/fall   High-cold rise/fall
+=====  ==================  ==================
+tt     1.54 / 2.43 ns      2.65 / 1.19 ns
+slow   2.33 / 4.65 ns      7.97 / 1.53 ns
+fast   1.17 / 1.67 ns      1.35 / 0.95 ns
+sf     1.94 / 2.93 ns      2.25 / 1.25 ns
+fs     1.30 / 2.25 ns      4.12 / 1.19 ns
+=====  ==================  ==================
+
+4.23 Latches and stops at slow with the regenerative shifter
+------------------------------------------------------------
+With the shifter of note 2.7 the pattern bench at slow stopped with a time
+step too small at 120.062 us, 62 ns after the edge of the first read (signoff
+sim on the extracted core, 1,029 CPU seconds), where the first shifter had
+stopped at 160.28 us. A cut of the stimulus (wake, writes of words 0 and 6,
+a read of word 0, 100 us at 50 kHz) was run at slow with every node saved
+and one setting changed at a time. The runs are listed below.
+
+===  =======================  ======  ======  ==========  ==================================
+Run  Change                   CPU s   Points  Iterations  Result
+===  =======================  ======  ======  ==========  ==================================
+1    none                     411     2545    10323       7 wrong bits of 16
+2    maximum step 50 ns       1201    4011    27900       stopped at 90.1691 us
+3    reltol 3e-4              622     1501    13854       stopped at 80.0057 us
+4    trtol 3                  538     3253    12095       1 wrong bit of 16
+5    trtol 1                  724     4577    15943       0 wrong bits of 16
+6    Sparse in place of KLU                               not finished after 42 minutes
+===  =======================  ======  ======  ==========  ==================================
+
+In run 1 the read of 0xAAAA was right in the high phase. At 90.2050 us,
+205 ns after the falling edge, the DOUT latches of the seven bits that read 0
+(DOUT0, 2, 4, 6, 8, 12 and 14) rose together at one accepted time point of
+0.48 ns. Each latch's gate nodes, D input and supply were steady across
+that point, and no device could pull its internal node up. In the 5 ns step
+before it the sense outputs of those columns were falling as precharge
+restored the bitlines, and the input inverters of the eight shifters that
+had read 0 (INB) moved from -0.012 to 0.29 V together. Run 2 stopped at the
+start of the same transition, run 4 lost one latch there (DOUT8 at
+90.1903 us), and run 5, whose truncation check allows a seventh of the
+default error, rejected the step in which the latches left their state. So
+the truncation check at the default trtol of 7 accepts a step in which
+Newton has landed bistable cells on their other state, as the retention
+bench at slow (2 wrong bits) and the slow low-hot crossing of note 4.22
+showed before. trtol 1 costs 1.8 times the transient CPU time of the cut,
+and at that rate the pattern bench alone would take about 45 CPU minutes at
+slow, so it is not in the configuration. The retention bench at slow with
+trtol 1 had not finished after 25 minutes, its limit, and the full pattern
+run at slow with trtol 1 was not made.
+
+4.24 Split sequencer on the gated rail
+--------------------------------------
+The sequencer was split into an always-on part on VDDP (the MEN register,
+the falling-edge awake register, sleep and clamp) and a part on VDDPG with
+the address, data and DOUT registers, the clock gates and the shifters,
+whose registers and latches clamp resets through the kit's reset latches.
+NMOS clamps on DOUT and on the precharge buffer's output held those nets low
+in sleep. The hold bench gave 2.19 nA from VDDP in retention at tt on the
+schematic against 51.2 nA before, and the logic bench and the reset test
+passed.
+
+Every read on the whole macro then stopped with a time step too small a few
+ns after its edge: pattern at tt at 120.007 us, access at tt at 100.015 us,
+and the pattern cut of note 4.23 at tt at 80.0083 us and at slow at
+80.0802 us. Just before the stop at tt ngspice reported singular matrices at
+an internal node of a read-address flip-flop and of the write decoder. At
+slow the cut stopped at the same point with trtol 1, with a maximum step of
+10 ns, with gmin 1e-10 and with the shifters moved back onto VDDP, failed
+its operating point without the node shunts, and stopped at the wake edge
+with trapezoidal integration. The cause was not found in the time
+available, so the split was taken out again, and the sequencer and shifters
+stay on VDDP.
 
 5. Layout
 =========
