@@ -824,15 +824,27 @@ passed.
 
 Every read on the whole macro then stopped with a time step too small a few
 ns after its edge: pattern at tt at 120.007 us, access at tt at 100.015 us,
-and the pattern cut of note 4.23 at tt at 80.0083 us and at slow at
-80.0802 us. Just before the stop at tt ngspice reported singular matrices at
-an internal node of a read-address flip-flop and of the write decoder. At
-slow the cut stopped at the same point with trtol 1, with a maximum step of
-10 ns, with gmin 1e-10 and with the shifters moved back onto VDDP, failed
-its operating point without the node shunts, and stopped at the wake edge
-with trapezoidal integration. The cause was not found in the time
-available, so the split was taken out again, and the sequencer and shifters
-stay on VDDP.
+energy at tt at 16.0148 us, and the pattern cut of note 4.23 at tt at
+80.0083 us and at slow at 80.0802 us. Just before the stop at tt ngspice
+reported singular matrices at an internal node of a read-address flip-flop
+and of the write decoder. At slow the cut stopped at the same point with
+trtol 1, with a maximum step of 10 ns, with gmin 1e-10 and with the shifters
+moved back onto VDDP, failed its operating point without the node shunts,
+and stopped at the wake edge with trapezoidal integration.
+
+On the access deck at tt the run went through with the shifters back on
+VDDP, with the shifters on an ideal supply, with 32 or 48 fingers in the
+VDDP header in place of 16, and with 20 pF on VDDPG, and it still stopped
+with KLU at pivrel 1e-6 and with the shifters on a 4-finger header of their
+own. So the stop follows the 16 shifters switching together on the gated
+rail's resistance. With 32 fingers the access and energy benches ran at tt
+(15.3 ns, 0 wrong bits of 48; 3.34 pJ worst), the hold bench gave 2.34 nA
+from VDDP at tt, and the power-up bench 0.108 uA at fast, but the model
+bench's macro read at tt stopped at 4.01451 us with a 10 ns and a 5 ns step
+bound. A 20 pF MOS capacitor on VDDPG would leak about 39 nA at tt. The
+pattern, all_words and retention benches were not run on the split. Since
+no form of it ran every bench, the split was taken out again, and the
+sequencer and shifters stay on VDDP.
 
 5. Layout
 =========

@@ -2,12 +2,13 @@
 URBAL design review
 =======================
 
-The plan was reviewed before design work by reading the specification and the
-plan alone, and each finding was worked as a concrete case. A second reading
-of the plan added R9 to R12, and the review of the first whole macro added
-R13 to R25. The table below gives each finding with its severity, the fix,
-the bench or run that covers it and the figure that run gave. A finding whose
-figure still misses its limit also stands in the pending list.
+The plan was reviewed before design work by reading the specification and
+the plan alone, and each finding was worked as a concrete case. A second
+reading of the plan added R9 to R12, the review of the first whole macro
+added R13 to R25, and the review of the drawn core added R26 to R37. The
+table below gives each finding with its severity, the fix, the bench or run
+that covers it and the figure that run gave. A finding whose figure still
+misses its limit also stands in the pending list.
 
 1. Findings
 ===========
@@ -146,6 +147,62 @@ The findings and their covering runs are listed below.
 |     | ns, an inrush hazard and the step the    |        | 0.15/8.0 um NMOS, so VDDPG ramps over about | and wake_time at all five    |                           |
 |     | simulator could not cross.               |        | 24 ns.                                      | corners                      |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R26 | pattern at slow stops with a time step   | high   | A regenerative Wilson-mirror shifter was    | level_shifter bench at every | see section 2 (open)      |
+|     | too small 0.28 us after the read edge of |        | designed and met every shifter budget on    | corner and crossing; pattern |                           |
+|     | word 9, because the level shifter's      |        | its own, but in the whole macro it read     | and access benches at slow   |                           |
+|     | branch switch, gated by Y, starves the   |        | wrong bits at sf and slow (design notes     | and sf                       |                           |
+|     | mirror as Y nears the buffer's trip (216 |        | 2.7), so it is not in the macro. Not built. |                              |                           |
+|     | ns rise at slow).                        |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R27 | DOUT is transparent for the whole high   | high   | Self-timed read with a replica column, DOUT | none yet                     | open                      |
+|     | phase, and a read of 0 after 0 pulses    |        | captured once at its strobe. Not built.     |                              |                           |
+|     | every DOUT bit.                          |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R28 | Retention power is VDDP's: 51.2 nA at    | high   | Shifters and idle registers on the gated    | hold bench, VDDP per block   | see section 2 (open)      |
+|     | 1.2 V against 1.79 nA from VDDA.         |        | rail, an always-on part that keeps the MEN  |                              |                           |
+|     |                                          |        | state. Tried and taken out, because every   |                              |                           |
+|     |                                          |        | read then stopped (design notes 4.24). Not  |                              |                           |
+|     |                                          |        | built.                                      |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R29 | read_energy 3.47 pJ against 3 pJ.        | high   | Plan 8.4's cuts, with a 2.4 pJ budget by    | energy bench at tt           | 3.47 pJ (open)            |
+|     |                                          |        | part. Not built.                            |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R30 | powerup_vddp_current 1.71 uA at fast     | medium | Nothing on the gated rail powered while     | powerup bench at every       | 1.71 uA (open)            |
+|     | against 1 uA, from the shifters' low-    |        | RST_N is low. Not built, since the rail     | corner                       |                           |
+|     | state leakage and the sequencer's.       |        | split of R28 is not.                        |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R31 | The race and wake rows named the         | medium | Each about text names the source its bench  | reading signoff/urbal.toml   | done                      |
+|     | schematic while the pattern bench runs   |        | runs on.                                    |                              |                           |
+|     | on the extracted core.                   |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R32 | The whole sign-off took 301 CPU minutes, | high   | The looser settings of design notes 4.21    | the URBAL run table          | see the URBAL run table   |
+|     | and pattern and all_words set the wall   |        | were tried again on the pattern cut at slow |                              |                           |
+|     | time.                                    |        | (design notes 4.23). reltol 3e-4 stopped at |                              |                           |
+|     |                                          |        | the read edge, so no setting was changed.   |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R33 | A replica of 30 % margin from one draw   | high   | A designed slowdown sized for 4.75 standard | none yet                     | open                      |
+|     | covers about 3.5 standard deviations at  |        | deviations. Not built.                      |                              |                           |
+|     | slow.                                    |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R34 | The energy split of plan 8.4 as first    | high   | The split rebuilt with a 2.4 pJ budget by   | none yet                     | open                      |
+|     | written did not close.                   |        | part. Not built.                            |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R35 | Gating the shifters alone leaves the     | high   | The sequencer split into an always-on and a | hold bench at tt and fast;   | see section 2 (open)      |
+|     | sequencer's 18.4 nA on VDDP in           |        | gated part. Tried with R28 and taken out    | powerup bench                |                           |
+|     | retention.                               |        | (design notes 4.24). Not built.             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R36 | An abort at the falling edge with DOUT   | medium | No abort, requests ignored while busy, a    | none yet                     | open                      |
+|     | clocked by the strobe can capture a      |        | minimum cycle time. Not built.              |                              |                           |
+|     | partly discharged word.                  |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R37 | The retention bench at slow reads 2      | high   | The cause was shown on a cut of the pattern | pattern cut at slow with one | see section 2 (open)      |
+|     | wrong bits, two DOUT latches changing    |        | bench at slow: the default truncation       | setting changed at a time    |                           |
+|     | state at one time point with every input |        | tolerance accepts the step in which the     |                              |                           |
+|     | steady.                                  |        | latches flip, and trtol 1 rejects it at 1.8 |                              |                           |
+|     |                                          |        | times the CPU time (design notes 4.23). No  |                              |                           |
+|     |                                          |        | setting is changed yet, and the step check  |                              |                           |
+|     |                                          |        | (make step-check) has not been run.         |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 
 2. Figures of the covering runs
 ===============================
@@ -244,4 +301,18 @@ others from the schematic.
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R25     | pattern bench, wake_inrush and wake_time     | peak VDDP wake current 0.44 to 1.02 mA, wake 19.4 to 30.4 ns,   |
 |         |                                              | at tt, fast, sf and fs                                          |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R26     | level_shifter bench at five corners and ten  | rise 1.18 ns and fall 1.59 ns at tt, 6.69 and 8.88 ns at slow,  |
+|         | crossings with the regenerative shifter      | one crossing per edge everywhere, 25.3 fJ a cycle at tt, 5.86   |
+|         | (signoff sim, schematic); signoff run of     | nA at fast; whole macro 6 wrong bits of 128 in pattern at sf,   |
+|         | 0bed0d9 outside CI                           | 15 of 48 in access at slow, pattern at slow stopped at 120.062  |
+|         |                                              | us                                                              |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R28,    | hold bench at tt with the split sequencer    | 2.19 nA from VDDP with the split against 51.2 nA; 20.9 nA with  |
+| R35     | (signoff sim, schematic); signoff run of     | the new shifter alone, 0.83 nA of it in the shifters; reads     |
+|         | 0bed0d9 with the regenerative shifter alone  | with the split stopped at tt and slow                           |
++---------+----------------------------------------------+-----------------------------------------------------------------+
+| R37     | pattern cut at slow (wake, two writes, one   | 7 wrong bits of 16 with the configuration's options, 1 with     |
+|         | read), regenerative shifter, extracted core  | trtol 3, 0 with trtol 1 (724 against 411 CPU seconds); a        |
+|         |                                              | maximum step of 50 ns and reltol 3e-4 stopped                   |
 +---------+----------------------------------------------+-----------------------------------------------------------------+

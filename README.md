@@ -169,8 +169,10 @@ The whole sign-off is `signoff run signoff/urbal.toml`, which .ci/run calls.
 Other targets run one part alone: `make model-bench MODEL_CORNER=slow` (the
 model against the transistors at one corner), `make logic` (the logic bench
 and the reset test), `make flow` (the sequencer through the stock flow),
-`make crossings` (the supply crossings, outside CI) and `make datasheet
-RUN=...` (the datasheet's tables and curves from the last sign-off run).
+`make crossings` (the supply crossings, outside CI), `make step-check` (the
+slow whole-macro benches again with a tenth of their maximum step, outside
+CI) and `make datasheet RUN=...` (the datasheet's tables and curves from the
+last sign-off run).
 
 ## 5. Files
 
@@ -187,7 +189,7 @@ The repository is laid out as follows.
 | bench/stimulus/ | generated includes: input waveforms by scripts/stimulus.py, stored cell states by scripts/initial_states.py, power-up states by scripts/power_up_states.py |
 | bench/model/, bench/logic/ | the model bench's block and read decks, and the logic bench with the reset test |
 | flow/ | the sequencer's stock OpenROAD flow: script, configuration, constraints and hooks |
-| scripts/ | synthesis, netlist writer, stimulus generator, array generator, SNM post script, model bench and its measures, layout rule measurement and picture, run table, datasheet tables and curves |
+| scripts/ | synthesis, netlist writer, stimulus and stored-state generators, bench copies with other solver settings, array generator, SNM post script, model bench and its measures, layout rule measurement and picture, run table, datasheet tables and curves |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests with their cases, and the sequencer test |
 | layout/ | the core layout script, KLayout with the kit's PCells (`make layout`) |
