@@ -17,7 +17,7 @@ mid-supply, and returned to 1.2 V by a current-mirror level-up shifter.
 
 Every figure below names its source (model, schematic or extracted) and the
 run that made it. "CI run" is the clean-clone run of .ci/run on commit
-c999feb, which the URBAL run table (doc/run_table.rst) also names. The core (array, VGND drivers,
+fb7fedd, which the URBAL run table (doc/run_table.rst) also names. The core (array, VGND drivers,
 precharge and sense) is drawn and simulated from its extraction with
 capacitance; the rest of the periphery is simulated as schematics with wire
 estimates, and the sequencer as transistors of the kit's standard cells.

@@ -47,10 +47,13 @@ from block runs, and the datasheet is doc/datasheet.rst.
 ## 2. Results
 
 The table below gives the figure of each row of the specification. "CI run"
-is the clean-clone run of .ci/run on commit c999feb, which the URBAL run table
-(doc/run_table.rst) names, with an empty HOME, on an 8-core machine. It took
-44 minutes of wall time and 253 CPU minutes of ngspice transient, and the
-flow bench about one CPU minute more. The datasheet (doc/datasheet.rst) gives
+is the clean-clone run of .ci/run on commit fb7fedd, which the URBAL run table
+(doc/run_table.rst) names, with an empty HOME, on an 8-core machine that was
+running other simulations at the same time. It took 53 minutes of wall time
+and 307 CPU minutes of ngspice transient, and the flow bench about one CPU
+minute more. Its benches took the same time points and Newton iterations as
+the CI run of c999feb, which took 44 minutes and 253 CPU minutes on a
+machine without other load, and every figure is the same. The datasheet (doc/datasheet.rst) gives
 every figure by corner, with the interface timing, power by mode and curves. The core (array, precharge,
 sense and VGND drivers) is drawn (layout/urbal_core.py) and every bench that
 holds it runs on its extraction with capacitance, so those figures are marked
