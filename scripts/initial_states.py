@@ -53,7 +53,7 @@ def render(name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the stored cell states of one bench.")
     parser.add_argument("bench", choices=sorted(STATES))
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
