@@ -846,6 +846,23 @@ pattern, all_words and retention benches were not run on the split. Since
 no form of it ran every bench, the split was taken out again, and the
 sequencer and shifters stay on VDDP.
 
+4.25 Step check at slow
+-----------------------
+The retention, access and power-up benches were run at slow on copies with
+a tenth of their maximum step (scripts/solver_decks.py, as make step-check
+does; signoff sim on 0efe7ee, extracted core, outside CI), beside a run of
+the retention bench as configured. The configured retention run read 2
+wrong bits of 32, both in the reads after the wake (620 CPU seconds of wall
+time). With a tenth of the step (50 ns) it stopped with a time step too
+small at 240.291 us, after 1,385 CPU seconds, so none of its bits was read.
+The power-up bench with a 20 ns step ran its VDDP-first order through
+(300 CPU seconds), where the configured run stops at 13.7 us, and its
+VDDA-first order stopped at 19.95 us. The access bench with a 10 ns step
+had not finished after 24 minutes and was ended, and the pattern bench was
+not run. Every figure that these runs gave moved with the step, so the
+slow-corner figures of the retention and power-up benches are solver
+results, not circuit results, as note 4.23 found for the pattern cut.
+
 5. Layout
 =========
 
