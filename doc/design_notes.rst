@@ -852,8 +852,7 @@ The retention, access and power-up benches were run at slow on copies with
 a tenth of their maximum step (scripts/solver_decks.py, as make step-check
 does; signoff sim on 0efe7ee, extracted core, outside CI), beside a run of
 the retention bench as configured. The configured retention run read 2
-wrong bits of 32, both in the reads after the wake (620 CPU seconds of wall
-time). With a tenth of the step (50 ns) it stopped with a time step too
+wrong bits of 32, both in the reads after the wake (544 CPU seconds). With a tenth of the step (50 ns) it stopped with a time step too
 small at 240.291 us, after 1,385 CPU seconds, so none of its bits was read.
 The power-up bench with a 20 ns step ran its VDDP-first order through
 (300 CPU seconds), where the configured run stops at 13.7 us, and its
