@@ -43,6 +43,9 @@ VDDP        supply periphery and sequencer, 1.08 to 1.32 V
 VSS         supply common ground
 =========== ====== ==========================================================
 
+The timing and energy figures are for 10 fF on each DOUT pin (a
+standard-cell input and 40 um of wire).
+
 2. Operating conditions
 =======================
 
@@ -88,8 +91,10 @@ taken one cycle after MEN rises.
 DOUT passes through a latch that is transparent in a read's high phase. The
 read bitlines start precharged, so every DOUT bit first goes high and a bit
 that reads 0 falls again. A read of 0 after 0 therefore pulses each such
-bit, and DOUT must be sampled after the access time. The previous word is
-held for the output hold after a read's rising edge.
+bit, and DOUT must be sampled after the access time. DOUT can start to
+change within 1 ns of CLK rising at the pin, because every bit first goes
+high, so no output hold is given. DOUT is captured before the next rising
+edge of CLK.
 
 3.2 Retention
 -------------
@@ -111,30 +116,42 @@ The timing below holds at every corner unless a corner is named.
 ===================================  ==========  ============================================
 Parameter                            Value       Source and run
 ===================================  ==========  ============================================
-Clock period                         1 to 10 us  see the notes below
+Clock period                         1 to 10 us  10 us at slow, see the notes below
 High phase                           at most     read1_margin, 5 us after precharge release
                                      5 us        (extracted, read1 bench at fast, CI run)
-Read access, CLK to DOUT             0.253 us    slow; 15 ns at tt, 6.7 ns at fast
+Read access, CLK to DOUT             0.311 us    slow (extracted, whole-macro read of the
+                                                 model bench with a 10 ns maximum step, CI
+                                                 run); 15 ns at tt, 6.7 ns at fast
                                                  (extracted, access bench, CI run)
-Output hold after CLK                1.0 ns      fast, the least of tt, slow and fast
-                                                 (extracted, access bench, CI run)
+Output hold after CLK                none        DOUT can start to change within 1 ns of
+                                                 CLK rising at the pin, because every bit
+                                                 first goes high, so no output hold is
+                                                 given. DOUT is captured before the next
+                                                 rising edge of CLK.
 Input setup and hold to CLK          see notes   sequencer constraints (flow bench, routed)
 Wake, MEN sampled high to VDDPG      30.4 ns     worst of four corners
 at 90 % of VDDP                                  (extracted, pattern bench, CI run)
 ===================================  ==========  ============================================
 
-The clock period range is set by the design's own timing. The high phase
-must hold the slow-corner access of 0.253 us with margin, and the low phase
-the bitline restore, which takes 262 ns at slow (precharge bench,
-schematic, run with signoff sim outside CI), so the shortest period is 1 us
-(1 MHz). The sequencer is
-constrained and routed at that clock (flow bench). The whole-macro benches
-run at 50 kHz, the read energy bench at 500 kHz and the all-words bench at
-250 kHz, so no bench reads at 1 MHz. A read of 1 relies on the read bitline
-holding its precharge for the high phase, and read1_margin holds that for
-5 us after precharge release at fast with mismatch, so the high phase must
-not exceed 5 us (a period of at most 10 us at 50 % duty). The benches at
-50 kHz run 10 us high phases without mismatch and read every bit right.
+The clock period range is set by the design's own timing. A read of 1
+relies on the read bitline holding its precharge for the high phase, and
+read1_margin holds that for 5 us after precharge release at fast with
+mismatch, so the high phase must not exceed 5 us (a period of at most 10 us
+at 50 % duty). The low phase must hold the bitline restore, which takes
+262 ns at slow (precharge bench, schematic, run with signoff sim outside
+CI).
+
+The shortest period of 1 us does not hold at slow. There, with mismatch,
+the slowest cell reaches the shifter output 0.633 us after its word line
+(read_worst bench, schematic, CI run), later than the 0.5 us high phase,
+and reads at a 1 us period fail. At slow the clock period is 10 us. At the
+other corners the whole-macro read of the model bench takes at most
+47.7 ns (sf, extracted, CI run), without mismatch. The sequencer is
+constrained and routed at 1 us (flow bench). The whole-macro benches run
+at 50 kHz, the read energy bench at 500 kHz and the all-words bench at
+250 kHz, so no bench reads at 1 MHz, and none carries mismatch through the
+whole read path at that period. The benches at 50 kHz run 10 us high
+phases without mismatch and read every bit right.
 
 The system inputs (RST_N, MEN, WEN, REN, ADDR and DIN) are constrained in the
 sequencer's flow to change at least 0.1 ns after a rising edge and to settle
@@ -245,6 +262,11 @@ source. Rows whose figure misses the limit stand in signoff/pending with
 their reason and their attempts.
 
 .. include:: datasheet_figures.rst
+
+The access row gives the access bench's figure, and the access bench's
+0.1 us maximum step understates the slow figure. The whole-macro read of
+the model bench with a 10 ns maximum step gives 0.311 us at slow
+(extracted, CI run), which section 4 gives.
 
 The last column is the sign-off's own label for the netlist of each run. It
 reads schematic for every run of signoff/urbal.toml, the runs that hold the

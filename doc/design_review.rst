@@ -5,10 +5,11 @@ URBAL design review
 The plan was reviewed before design work by reading the specification and
 the plan alone, and each finding was worked as a concrete case. A second
 reading of the plan added R9 to R12, the review of the first whole macro
-added R13 to R25, and the review of the drawn core added R26 to R37. The
-table below gives each finding with its severity, the fix, the bench or run
-that covers it and the figure that run gave. A finding whose figure still
-misses its limit also stands in the pending list.
+added R13 to R25, the review of the drawn core added R26 to R37, and a
+reading of the datasheet's timing added R38. The table below gives each
+finding with its severity, the fix, the bench or run that covers it and the
+figure that run gave. A finding whose figure still misses its limit also
+stands in the pending list.
 
 1. Findings
 ===========
@@ -90,10 +91,10 @@ The findings and their covering runs are listed below.
 |     | swapped for A3:A2 maps every tested word |        |                                             | swapped, at tt (design notes |                           |
 |     | onto itself.                             |        |                                             | 4.13)                        |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
-| R16 | The DOUT latch opens onto precharged     | high   | The transparent latch stays. Its output     | access bench at tt, slow and | see section 2             |
-|     | bitlines, so DOUT glitches high on a     |        | hold is stated, the glitch is counted,      | fast; energy bench at tt     |                           |
-|     | read of 0 after 0, and the glitch was    |        | access is taken at the last DOUT crossing,  |                              |                           |
-|     | neither timed nor counted.               |        | the read-back also samples DOUT in the low  |                              |                           |
+| R16 | The DOUT latch opens onto precharged     | high   | The transparent latch stays. No output hold | access bench at tt, slow and | see section 2             |
+|     | bitlines, so DOUT glitches high on a     |        | is given, the glitch is counted, access is  | fast; energy bench at tt     |                           |
+|     | read of 0 after 0, and the glitch was    |        | taken at the last DOUT crossing, the        |                              |                           |
+|     | neither timed nor counted.               |        | read-back also samples DOUT in the low      |                              |                           |
 |     |                                          |        | phase, and the energy is the worst of three |                              |                           |
 |     |                                          |        | data patterns.                              |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
@@ -203,6 +204,10 @@ The findings and their covering runs are listed below.
 |     |                                          |        | setting is changed yet, and the step check  |                              |                           |
 |     |                                          |        | (make step-check) has not been run.         |                              |                           |
 +-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
+| R38 | The datasheet's 1 us period and 1.0 ns   | high   | A 10 us period at slow, and no output hold. | read_worst and model benches | 0.633 us and 311.3 ns     |
+|     | output hold do not hold at slow and at   |        |                                             | at slow                      |                           |
+|     | the CLK pin.                             |        |                                             |                              |                           |
++-----+------------------------------------------+--------+---------------------------------------------+------------------------------+---------------------------+
 
 2. Figures of the covering runs
 ===============================
@@ -219,8 +224,8 @@ others from the schematic.
 |         |                                              | sf to 3.1 ns at slow; the slow run stopped at 160.28 us, so its |
 |         |                                              | gap was not measured                                            |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R2      | access bench at slow                         | 0.253 us for the read of 0x0000, 0 wrong bits of 48; 15 ns at   |
-|         |                                              | tt and 6.7 ns at fast                                           |
+| R2      | access bench at slow                         | 0.253 us for the read of 0x0000 with a 0.1 us maximum step, 0   |
+|         |                                              | wrong bits of 48; 15 ns at tt and 6.7 ns at fast                |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R3      | the URBAL run table                          | every bench's CPU time, time points and Newton iterations in    |
 |         |                                              | the CI run                                                      |
@@ -260,9 +265,10 @@ others from the schematic.
 | R15     | pattern bench; pattern run with the read     | 0 wrong bits of 128 at tt, fast, sf and fs; 64 wrong bits of    |
 |         | decoder's address pins swapped, tt           | 128 with the pins swapped (earlier run, design notes 4.13)      |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
-| R16     | access bench; energy bench at tt             | output hold 1.0 ns at fast, 1.2 ns at tt, 1.7 ns at slow; 16    |
-|         |                                              | DOUT bits glitch on a read of 0 after 0; energy of the three    |
-|         |                                              | patterns 3.12, 3.47 and 1.85 pJ                                 |
+| R16     | access bench; energy bench at tt             | DOUT leaves the old word 1.0 ns at fast, 1.2 ns at tt and 1.7   |
+|         |                                              | ns at slow after the start of the clock source's ramp, ahead of |
+|         |                                              | the CLK buffer; 16 DOUT bits glitch on a read of 0 after 0;     |
+|         |                                              | energy of the three patterns 3.12, 3.47 and 1.85 pJ             |
 +---------+----------------------------------------------+-----------------------------------------------------------------+
 | R17     | energy and access benches                    | wire estimates on pch_b (26 fF), clamp (58 fF), sleep (26 fF),  |
 |         |                                              | address lines (8 fF each) and data, SO and shifter lines (1.6   |

@@ -7,8 +7,9 @@ source /opt/signoff/sdc.tcl
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
-# The datasheet's fastest clock. The read access at slow (0.253 us, access
-# bench) must fit in the high phase and the bitline restore in the low phase.
+# The datasheet's shortest period, which holds at every corner but slow. At
+# slow the period is 10 us, because the slowest cell with mismatch takes
+# 0.633 us to the shifter output.
 
 create_clock -name clk -period 1000 -waveform {0 500} [get_ports clk]
 
@@ -59,16 +60,17 @@ set_input_delay {*}$outside -min 0.4 [get_ports rep_done]
 set_input_delay {*}$outside -min 0.4 [get_ports rwl_rep]
 set_input_delay {*}$outside -max 2.0 -clock_fall -add_delay [get_ports rwl_rep]
 
-# Shifter outputs: settled by the slow-corner access of 0.253 us, before the
-# DOUT latch closes at the falling edge. They move again only after the
-# restore, which waits for pch_b and the shifter's own 1.3 ns at fast.
+# Shifter outputs: taken as settled 253 ns after the edge (access bench at
+# slow, 0.1 us step), before the DOUT latch closes at the falling edge. The
+# analog read at slow is longer, and there the datasheet's period is 10 us.
+# They move again only after the restore, which waits for pch_b and the
+# shifter's own 1.3 ns at fast.
 set_input_delay {*}$outside -max 253 [get_ports {ls_out[*]}]
 set_input_delay {*}$outside -min 1.3 -clock_fall -add_delay [get_ports {ls_out[*]}]
 
-# Outputs that start the access must leave the array its slow-corner access
-# before the falling edge. Precharge is released after the falling edge, and
-# the restore (262 ns at slow, precharge bench) must end by the next rising
-# edge.
+# Outputs that start the access must leave the array the same 253 ns before
+# the falling edge. Precharge is released after the falling edge, and the
+# restore (262 ns at slow, precharge bench) must end by the next rising edge.
 set_output_delay {*}$outside -max 253 -clock_fall $analog_outputs
 set_output_delay {*}$outside -min 0   -add_delay $analog_outputs
 set_output_delay {*}$outside -max 263 [get_ports pch_b]

@@ -64,7 +64,7 @@ whole-macro benches hold one sequencer as transistors.
 |-----|-------|--------|--------|--------|-----|
 | pattern, wrong bits of 128 | 0 | all five | 0 at tt, fast, sf and fs; at slow the run stopped with a time step too small at 160.28 us, during the read of word 9 (missed) | extracted | pattern bench, CI run |
 | all_words, wrong bits of 256 | 0 | tt | 0 | extracted | all_words bench, CI run |
-| access | 5 us max | slow | 0.253 us, the read of 0x0000 (15 ns at tt, 6.7 ns at fast) | extracted | access bench, CI run |
+| access | 5 us max | slow | 0.311 us, the read of 0x0000 (extracted, whole-macro read of the model bench with a 10 ns maximum step, CI run). The access bench, which the sign-off reads, gives 0.253 us, and its 0.1 us maximum step understates the slow figure. 15 ns at tt and 6.7 ns at fast (access bench) | extracted | model bench and access bench, CI run |
 | column_match, word line to bitline | 10 % max | tt, slow, fast | 2.1 % at tt, 5.8 % at slow, 0 % at fast | extracted | access bench, CI run |
 | hold_snm, min of 30 samples | 60 mV min | all five at 0.5 V | 188.3, 182.8, 176.3, 160.2 and 176.1 mV at tt, slow, fast, sf and fs | schematic | snm bench, CI run |
 | read1_margin, min of 20 samples | 50 mV min | fast | 332.4 mV | extracted | read1 bench, CI run |
@@ -129,7 +129,7 @@ edge of CLK. The ports are listed below.
 | REN | in | read request |
 | ADDR[3:0] | in | word address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, final by the access time and held until the output hold after the next read's edge |
+| DOUT[15:0] | out | read data, final by the access time. It can start to change within 1 ns of CLK rising at the pin, so no output hold is given, and it is captured before the next rising edge of CLK |
 | VDDA | supply | array, 0.5 to 0.7 V |
 | VDDP | supply | periphery and sequencer, 1.08 to 1.32 V |
 | VSS | supply | common ground |
@@ -144,9 +144,18 @@ turn on, and the first access is allowed one cycle after MEN rises.
 DOUT passes through a latch that is transparent in a read's high phase.
 Because the read bitlines start precharged, every DOUT bit first goes high
 and a bit that reads 0 falls again, so a read of 0 after 0 pulses each such
-bit. DOUT must be sampled after the access time. The previous word is held
-for the output hold after a read's rising edge, at least 1.0 ns (access
-bench at fast, CI run).
+bit. DOUT must be sampled after the access time. DOUT can start to change
+within 1 ns of CLK rising at the pin, because every bit first goes high, so
+no output hold is given. DOUT is captured before the next rising edge of
+CLK. The timing and energy figures are for 10 fF on each DOUT pin (a
+standard-cell input and 40 um of wire).
+
+The clock period is 1 to 10 us at 50 % duty, and the high phase must not
+exceed 5 us, so that a read of 1 keeps its precharged bitline (read1
+bench). The shortest period of 1 us does not hold at slow. There, with
+mismatch, the slowest cell reaches the shifter output 0.633 us after its
+word line (read_worst bench, schematic, CI run), later than the 0.5 us high
+phase, and reads at a 1 us period fail. At slow the clock period is 10 us.
 
 ## 4. Use
 
