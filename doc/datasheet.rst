@@ -91,10 +91,9 @@ taken one cycle after MEN rises.
 DOUT passes through a latch that is transparent in a read's high phase. The
 read bitlines start precharged, so every DOUT bit first goes high and a bit
 that reads 0 falls again. A read of 0 after 0 therefore pulses each such
-bit, and DOUT must be sampled after the access time. DOUT can start to
-change within 1 ns of CLK rising at the pin, because every bit first goes
-high, so no output hold is given. DOUT is captured before the next rising
-edge of CLK.
+bit, and DOUT must be sampled after the access time. Because of that first
+rise, DOUT can start to change within 1 ns of CLK rising at the pin, so no
+output hold is given. DOUT is captured before the next rising edge of CLK.
 
 3.2 Retention
 -------------
@@ -263,10 +262,9 @@ their reason and their attempts.
 
 .. include:: datasheet_figures.rst
 
-The access row gives the access bench's figure, and the access bench's
-0.1 us maximum step understates the slow figure. The whole-macro read of
-the model bench with a 10 ns maximum step gives 0.311 us at slow
-(extracted, CI run), which section 4 gives.
+The access row gives the access bench's figure, whose 0.1 us maximum step
+understates the slow figure. Section 4 gives the slow access from the
+model bench's whole-macro read with a 10 ns maximum step.
 
 The last column is the sign-off's own label for the netlist of each run. It
 reads schematic for every run of signoff/urbal.toml, the runs that hold the

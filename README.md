@@ -144,10 +144,10 @@ turn on, and the first access is allowed one cycle after MEN rises.
 DOUT passes through a latch that is transparent in a read's high phase.
 Because the read bitlines start precharged, every DOUT bit first goes high
 and a bit that reads 0 falls again, so a read of 0 after 0 pulses each such
-bit. DOUT must be sampled after the access time. DOUT can start to change
-within 1 ns of CLK rising at the pin, because every bit first goes high, so
-no output hold is given. DOUT is captured before the next rising edge of
-CLK. The timing and energy figures are for 10 fF on each DOUT pin (a
+bit. DOUT must be sampled after the access time. Because of that first
+rise, DOUT can start to change within 1 ns of CLK rising at the pin, so no
+output hold is given. DOUT is captured before the next rising edge of CLK.
+The timing and energy figures are for 10 fF on each DOUT pin (a
 standard-cell input and 40 um of wire).
 
 The clock period is 1 to 10 us at 50 % duty, and the high phase must not
